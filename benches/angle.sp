@@ -1,0 +1,70 @@
+* ratrim angle: trim at the corner, then one conversion at theta_deg
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/copier.spice
+.include ../cells/staircase.spice
+.include ../cells/accumulator.spice
+.include ../cells/sensif.spice
+.include ../cells/comparator.spice
+.include ../cells/clockgen.spice
+.include ../cells/swdrv.spice
+.include ../cells/swdrv2.spice
+.include ../cells/bias.spice
+.include ../cells/ratrim.spice
+.param vdd=3.3 vdig=1.2
+.param theta_deg=1.5 amp=1.2u ofs1=0.6u ofs2=-0.6u ripple_amp=0
+.include macro.inc
+Btheta theta 0 V = theta_deg
+.model ratrim_bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ratrim_bench.vvp"]
+
+.options method=gear reltol=1e-4
+.tran 100n 720u uic
+.control
+set num_threads=1
+set xtrtol=1
+run
+
+* ANGLE CODE AT THE END OF THE CONVERSION
+meas tran t_done when v(done_o)=0.6 rise=2
+meas tran finished find v(finished_o) at=719u
+let code = 0
+let weight = 64
+foreach bit 6 5 4 3 2 1 0
+  meas tran bit_v find v(angle{$bit}_o) at=719u
+  let code = code + weight*(bit_v gt 0.6)
+  let weight = weight/2
+end
+meas tran theta_v find v(theta) at=1u
+let ideal = floor(theta_v/2.8125)
+let error = code - ideal
+let error = error - 128*floor((error + 64)/128)
+let code_error_lsb = abs(error)
+print code ideal
+print code_error_lsb
+
+* FUSED TRIM CODES: SIGN, THEN THE MAGNITUDE AS A NUMBER FROM 0 TO 255
+foreach channel 1 2
+  meas tran bit_v find v(trim{$channel}_8_o) at=719u
+  let trim{$channel}_sign = bit_v gt 0.6
+  let magnitude = 0
+  let weight = 128
+  foreach bit 7 6 5 4 3 2 1 0
+    meas tran bit_v find v(trim{$channel}_{$bit}_o) at=719u
+    let magnitude = magnitude + weight*(bit_v gt 0.6)
+    let weight = weight/2
+  end
+  let trim{$channel}_magnitude = magnitude
+end
+print trim1_sign trim1_magnitude trim2_sign trim2_magnitude
+
+* ACTIVE CURRENT DURING THE CONVERSION
+meas tran t_field when v(field_o)=0.6 rise=1
+let t_start = t_field + 10u
+meas tran idda avg i(vdda) from=t_start to=t_done
+meas tran iddd avg i(vddd) from=t_start to=t_done
+let active_current_ua = -(idda + iddd)*1e6
+print active_current_ua
+rusage
+.endc
+.end

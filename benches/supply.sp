@@ -1,0 +1,52 @@
+* ratrim supply: a clean trim and a trim with 100 mV steps on VDDA during channel 1, each replayed and read on atb
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/copier.spice
+.include ../cells/staircase.spice
+.include ../cells/accumulator.spice
+.include ../cells/sensif.spice
+.include ../cells/comparator.spice
+.include ../cells/clockgen.spice
+.include ../cells/swdrv.spice
+.include ../cells/swdrv2.spice
+.include ../cells/bias.spice
+.include ../cells/ratrim.spice
+.param vdd=3.3 vdig=1.2
+.param theta_deg=0 amp=0 ofs1=0.6u ofs2=-0.6u ripple_amp=0.1
+.include macro.inc
+.model ratrim_bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ratrim_bench_supply.vvp"]
+
+.options method=gear reltol=1e-4
+.tran 100n 1370u uic
+.control
+set num_threads=1
+set xtrtol=1
+run
+
+* READS ON ATB AFTER EACH REPLAY
+* The second trim starts as the first reads end, and the run ends as the second reads end.
+meas tran t_ripple when v(ripple_o)=0.6 rise=1
+meas tran t_end when v(finished_o)=0.6 rise=1
+let t1_from = t_ripple - 26.5u
+let t1_to = t_ripple - 25.5u
+let t2_from = t_ripple - 6.5u
+let t2_to = t_ripple - 5.5u
+meas tran clean_s1 avg i(vatb) from=t1_from to=t1_to
+meas tran clean_s2 avg i(vatb) from=t2_from to=t2_to
+let t1_from = t_end - 26.5u
+let t1_to = t_end - 25.5u
+let t2_from = t_end - 6.5u
+let t2_to = t_end - 5.5u
+meas tran stepped_s1 avg i(vatb) from=t1_from to=t1_to
+meas tran stepped_s2 avg i(vatb) from=t2_from to=t2_to
+let shift1_na = abs(stepped_s1 - clean_s1)*1e9
+let shift2_na = abs(stepped_s2 - clean_s2)*1e9
+let offset_shift_na = shift1_na
+if shift2_na gt offset_shift_na
+  let offset_shift_na = shift2_na
+end
+print shift1_na shift2_na
+print offset_shift_na
+.endc
+.end

@@ -1,0 +1,33 @@
+.subckt accumulator w sbus step stepb accept acceptb reject bload bloadb bout ax p2 vbp vbpc vbnc vdda vss
+
+* COPIERS
+XA a ga ga step stepb vbp vbpc vbnc vdda vss copier
+XB b gb gb accept acceptb vbp vbpc vbnc vdda vss copier
+
+* EXTRA GATE SWITCH OF B
+XMG1 b bload gb vss sg13_hv_nmos w=0.6u l=0.45u
+XMD1 gb bloadb gb vss sg13_hv_nmos w=0.3u l=0.45u
+
+* TRIAL: A SAMPLES B OUT PLUS THE WEIGHT
+XMS1 w step a vss sg13_hv_nmos w=1u l=0.45u
+XMS2 a step b vss sg13_hv_nmos w=1u l=0.45u
+
+* ACCEPT AND REJECT
+XMS3 a accept b vss sg13_hv_nmos w=1u l=0.45u
+XMS4 b reject dl vss sg13_hv_nmos w=1u l=0.45u
+
+* BUS
+XMS5 b bload sbus vss sg13_hv_nmos w=1u l=0.45u
+XMS6 b bout sbus vss sg13_hv_nmos w=1u l=0.45u
+XMS7 a ax sbus vss sg13_hv_nmos w=1u l=0.45u
+
+* PARK IN P2
+XMS8 b p2 dl vss sg13_hv_nmos w=1u l=0.45u
+
+* DUMMY LOAD DL2
+XML dld dl vss vss sg13_hv_nmos w=0.5u l=5u
+XMLC dl vbnc dld vss sg13_hv_nmos w=4u l=1u
+XMLP dlp vbp vdda vdda sg13_hv_pmos w=12u l=4u ng=12
+XMLPC dl vbpc dlp vdda sg13_hv_pmos w=12u l=1u ng=12
+
+.ends accumulator

@@ -1,0 +1,31 @@
+.subckt comparator x xg y pre preb p2 p2b cmp vbp vbpc vdda vddq vddd vss
+
+* INTEGRATOR ON X
+XMJ1 j1 vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=4
+XMJ1C y vbpc j1 vdda sg13_hv_pmos w=4u l=1u ng=4
+XMI1 y xg stack1 vss sg13_hv_nmos w=0.5u l=5.12u $ three in series at 1 uA sit within 3 mV of the copier memory Vgs at 3 uA
+XMI2 stack1 xg stack2 vss sg13_hv_nmos w=0.5u l=5.12u
+XMI3 stack2 xg vss vss sg13_hv_nmos w=0.5u l=5.12u
+XMK1 y vddd vss vdda sg13_hv_pmos w=0.5u l=0.45u $ holds y below 2.4 V so J1 stays saturated and leaves vbp alone
+
+* PRECHARGE
+XMS x pre y vss sg13_hv_nmos w=0.5u l=0.45u
+XMD x pre x vss sg13_hv_nmos w=2.3u l=0.45u $ on pre: also takes back the charge of the two 1u switches that join copier, sbus and x
+
+* SECOND STAGE
+* J2 runs in every phase: gating this stage with p2 would kick vbp and y as each read starts.
+XMJ2 z vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=2
+XMN2 z y vss vss sg13_hv_nmos w=0.5u l=27u $ trips at the precharged y with 0.5 uA
+XMK2 z vddd vss vdda sg13_hv_pmos w=0.5u l=0.45u
+
+* LATCH
+XMP3 up z vddd vddd sg13_hv_pmos w=0.5u l=0.45u
+XMP4 hold p2b up vddd sg13_hv_pmos w=0.3u l=0.45u
+XMN4 hold p2 down vss sg13_hv_nmos w=0.3u l=0.45u
+XMN3 down z vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* OUTPUT
+XMP5 cmp hold vddd vddd sg13_hv_pmos w=2u l=0.45u
+XMN5 cmp hold vss vss sg13_hv_nmos w=1u l=0.45u
+
+.ends comparator

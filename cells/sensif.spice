@@ -1,0 +1,30 @@
+.subckt sensif pin sbus pinsel pinselb sfb sfbb gfs gfsb ssb ssbb gsb gsbb vbp vbpc vbnc vdda vss
+
+* COPIERS
+XS s gs gs pinsel pinselb vbp vbpc vbnc vdda vss copier
+XG g gg gg gfs gfsb vbp vbpc vbnc vdda vss copier
+
+* EXTRA GATE SWITCH OF S
+XMG1 s sfb gs vss sg13_hv_nmos w=0.6u l=0.45u
+XMD1 gs sfbb gs vss sg13_hv_nmos w=0.3u l=0.45u
+
+* SENSOR PIN
+XMS1 pin pinsel s vss sg13_hv_nmos w=1u l=0.45u
+XMS2 pin pinselb park vss sg13_hv_nmos w=1u l=0.45u $ P holds the pin near the sampling voltage whenever S does not sample
+
+* BUS
+XMS3 s ssb sbus vss sg13_hv_nmos w=1u l=0.45u
+XMS4 g gsb sbus vss sg13_hv_nmos w=1u l=0.45u
+
+* PARK OF S AND G
+XMS5 s ssbb sp vss sg13_hv_nmos w=1u l=0.45u
+XMS6 sp pinselb park vss sg13_hv_nmos w=1u l=0.45u
+XMS7 g gsbb park vss sg13_hv_nmos w=1u l=0.45u
+
+* PARK LOAD P
+XML pd park vss vss sg13_hv_nmos w=0.5u l=5u
+XMLC park vbnc pd vss sg13_hv_nmos w=4u l=1u
+XMLP pp vbp vdda vdda sg13_hv_pmos w=12u l=4u ng=12
+XMLPC park vbpc pp vdda sg13_hv_pmos w=12u l=1u ng=12
+
+.ends sensif

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+requirements and the plan. They worked concrete cases through it by reading and arithmetic, with no
+simulation, and reported only faults that they could show. The plan was fixed after each review, and no
+limit was eased. A second review of the plan added cases S1 to S3. The table keeps each finding, its
+severity, the fix, and the test or run that covers it. Where the covering run does not exist yet, the
+item is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Typical trim of channel 1 at +0.60 uA. A's I/O node sits near its Vgs and a comparator precharged
+       to VDDA/2 shares 55 to 110 fC with it, against 7.7 fC for one last weight, so the comparator
+       carries an offset of 25 to 60 nA.
+     - blocks residual offset and angle rows
+     - The integrating stage trips at a replica of the copier's zero-signal I/O voltage, and is
+       precharged there, so the shared charge is proportional to the signal and vanishes at the threshold.
+     - comparator bench (offset_na, with A's I/O capacitance on X), residual_offset
+   * - R2
+     - Conversion at 44 degrees after trims of +0.60 and -0.60 uA. After the replay no copier holds
+       minus the signal, and S carries the trim sign, so octants mirror.
+     - blocks both angle rows
+     - After S samples B, G samples S. The FSM XORs each later sign read with the channel's trim sign.
+     - angle_error_typ, angle_error_corners, logic bench with both trim signs
+   * - R3
+     - Channel 2 at -0.60 uA with the 5 MOhm source returned to VSS draws another 0.22 uA and leaves
+       the trim range.
+     - blocks residual offset
+     - Every bench returns 5 MOhm and 2 pF to a 1.1 V node. The trim range budget includes the pin
+       deviation over 5 MOhm.
+     - residual bench at +0.60 and -0.60 uA, which prints both pin voltages
+   * - R4
+     - The comparator's second stage sits at its trip point during precharge and draws about 35 uA.
+     - blocks active current
+     - The second stage is gated by p2.
+     - active_current, comparator bench current_ua
+   * - R5
+     - The trim has an X-reads-S step that the conversion lacked, and held I/O nodes floated, so trim
+       and replay differed.
+     - eats residual offset margin at the fast corner
+     - The conversion keeps the X-reads-S step (it checks the fused sign). Held copiers are parked on a
+       dummy load in p2 and the sensor copiers whenever they are off the bus.
+     - residual_offset at the fast corner
+   * - R6
+     - CI time. About 1,000 time points a cycle at 350 devices put the rows at 8 to 16 CPU hours.
+     - blocks CI
+     - Whole circuit at most 300 devices. Bench budgets from measured points a cycle. Circuit faults aimed
+       at short rows.
+     - CPU table in the README, CI wall time on a clean clone
+   * - R7
+     - Supply square wave at 1 MHz, five times the clock. Samples taken in both phases see VDDA in
+       opposite states, so the kicks add in every weight.
+     - blocks supply step
+     - Every copier samples at a p1 end. Switch drivers run on VDDQ, an RC-filtered VDDA. Replica trip
+       point.
+     - supply_step at every corner
+   * - R8
+     - kT/C noise of about 30 sampling events at 1 nA rms each gives 5.8 nA rms, which the noiseless
+       transistor row cannot show.
+     - eats residual offset margin on silicon
+     - gm at most 8 uS and 2 pF of storage (about 0.35 nA rms a sample). The model sums every sampling
+       event and labels the result an estimate.
+     - model bench noise estimate (pending)
+   * - R9
+     - A 4-bit ratio conversion at radix 0.545 with a table fixed at 0.52 reads two codes off, and any
+       16-entry table skips codes.
+     - blocks the angle rows and the DNL stretch rows
+     - Five SAR steps and a 32-entry table to the four LSBs.
+     - angle rows, logic bench table check, linearity bench (pending)
+   * - R10
+     - Both residuals lie anywhere within one last weight, so a model that lands one code away uses most
+       of the 5 nA agreement limit.
+     - eats model agreement margin
+     - The model runs its own SAR with every error term, and also reports the residual for the
+       transistors' code.
+     - agreement bench (pending)
+   * - S1
+     - S cannot settle on the sensor pin in one phase. The pin's 2 pF adds to S's storage, the loop time
+       constant is about 0.55 us, and 2.2 us leaves about 2% of the step, so a trim after power-up and a
+       later conversion see different histories.
+     - blocks residual offset
+     - S samples the pin in three consecutive p1 phases in trim and in conversion, and the pin is held by
+       the park load P in between. The residual bench trims from discharged gates and reads a zero-field
+       conversion that follows a full-scale one.
+     - residual bench
+   * - S2
+     - The signal gain of a channel is b to the power of its accepted trim bits, so channels with
+       different codes see different gains, and benches with equal and opposite offsets hide it.
+     - can eat the angle limit
+     - Budget the accumulator loss per accepted bit at 0.3% at most, and run angles near 45 degrees with
+       offsets of 0 and 0.60 uA both ways round.
+     - not built yet (pending): the accumulator loss is to be measured in the radix bench and the runs
+       with unequal offsets are to be added to the angle bench
+   * - S3
+     - No transistor run covers the octant from 45 to 90 degrees, so a decoding error common to the FSM
+       and the model would pass every angle row.
+     - misses a logic fault
+     - Add an angle such as 62 degrees to the typical angle runs.
+     - logic bench at 50 and 62 degrees; the locked typical row has no angle in that octant, so a
+       transistor run there is listed in signoff/pending
