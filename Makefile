@@ -31,7 +31,7 @@ signoff: cosim
 test: cosim logic signoff
 
 demo: cosim
-	signoff sim signoff/ratrim.toml angle --corner tt
+	signoff sim signoff/ratrim.toml angle --corner tt --at theta_deg=44.0
 
 clean:
 	rm -rf $(BUILD)

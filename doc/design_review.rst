@@ -89,8 +89,9 @@ item is listed in signoff/pending.
        later conversion see different histories.
      - blocks residual offset
      - S samples the pin in three consecutive p1 phases in trim and in conversion, and the pin is held by
-       the park load P in between. The residual bench trims from discharged gates and reads a zero-field
-       conversion that follows a full-scale one.
+       the park load P in between. The same three cycles let every other copier sample once, because a
+       first sample from a discharged gate is slew limited. The residual bench trims from discharged gates
+       and reads a zero-field conversion that follows a full-scale one.
      - residual bench
    * - S2
      - The signal gain of a channel is b to the power of its accepted trim bits, so channels with

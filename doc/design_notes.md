@@ -18,8 +18,11 @@ schematic simulations at the typical corner unless a note says otherwise.
   switch and pushed its current through the switch's off resistance. The source is now parked on a
   voltage node when it is off.
 - The settling of the loop from a discharged gate is slew limited (2 pF at 3 uA), so a sample taken
-  2.2 us after power-up is 15 nA short. The sequences start with several idle cycles and the sensor
-  copier samples the pin in three consecutive p1 phases.
+  2.2 us after power-up is 15 nA short. In the radix bench the first weight after power-up came out
+  about 5% low, while the later weights followed the radix. A trim right after power-up would then use
+  other weights than its replay. Each channel sequence now lets C1, C2, C3, B, A and G sample once in
+  the three cycles in which S samples the pin (G and B take the idle bus, which carries no current),
+  and the radix bench does the same before its first pass.
 - The ratio copiers could not use the unit copier's finger at its current density (the fingers would be
   0.01 um wide), so C2 and C3 run 0.2 uA a finger of w = 0.15 um, l = 22.5 um, 13 and 12 fingers, with
   their PMOS sources in the same ratio. Their sampling voltage is 1.30 V against 1.39 V for the unit copier,
