@@ -32,11 +32,40 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 ## Results
 
 Every figure names its bench, its corner and the commit of the run, and whether it comes from the
-schematic, an extracted layout or the model. The table is filled from `signoff run` reports.
+schematic, an extracted layout or the model. Nothing is drawn yet, so every figure is from the schematic.
+The rows that are not met or not run yet are listed in signoff/pending.
 
-| figure | limit | value | bench, corner | source |
+| figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error, eight angles | at most 1 LSB | see signoff/pending | angle, tt | schematic |
+| angle code error at 44, 100, 152, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each | angle, tt, 7a38c8d | schematic |
+| angle code error at 1.5 degrees | at most 1 LSB | 0 LSB | angle, tt, an earlier state without the warm-up cycles | schematic |
+| active supply current during a conversion, both supplies (a) | at most 80 uA | 49.6 to 49.9 uA | angle, tt, 7a38c8d (runs at the seven angles above) | schematic |
+| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000010 and 1_11100100 | angle, tt, 7a38c8d | schematic |
+| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg | stability, tt and slow, 7a38c8d | schematic |
+| effective radix of staircase and accumulator | 0.505 to 0.545 | 0.527 (a = 0.530, b = 1.004) | radix, tt, before the warm-up cycles of the radix sequencer | schematic |
+| comparator offset with A's I/O capacitance on x | 2 nA budget | +0.10 nA (tt), +0.04 nA (slow), -0.06 nA (fast) | comparator, its own phase sources, before the split of its x port | schematic |
+
+(a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.
+
+## Simulation cost
+
+The macro holds 298 MOS devices (analog core 132, clock generator 30, bias 11, 22 switch drivers 122,
+three bus switches). With any XSPICE device in the deck, ngspice forces trtol to 1, and the whole circuit
+then takes about 1,300 time points a clock cycle, most of them at the four clock edges. One angle run
+(144 cycles, 720 us) took 28 CPU minutes alone and about 46 minutes with seven others on this 8-core
+machine (tt, commit 7a38c8d). The budgets below are cycles times 1,300 points at about 10 ms a point.
+
+| bench | cycles | time points | CPU minutes, alone |
+|---|---|---|---|
+| angle | 144 | 190,000 | 28 |
+| residual | 206 | 270,000 | 42 |
+| supply | 272 | 355,000 | 57 |
+| radix (staircase and accumulator only) | 41 | 53,000 | 4 |
+| stability, comparator | AC, or 20 short transients | | under 1 |
+
+The locked rows need 17 angle runs, 9 residual runs, 3 supply runs and 15 radix runs, about 1,100 CPU
+minutes, which does not fit the CI time on 8 cores. Bringing the cost down is the open item that blocks
+a whole sign-off run in CI (see doc/design_notes.md).
 
 ## Use
 

@@ -72,5 +72,14 @@ schematic simulations at the typical corner unless a note says otherwise.
 - ivlng carries at most 32 bits per port, and a 33-bit port hung ngspice, so the FSM wrapper has two
   output ports.
 - With any XSPICE device ngspice forces trtol to 1. The whole circuit then takes about 1,300 time points
-  a clock cycle, most of them at the four clock edges. With `set xtrtol=7` it takes about 180, but the run
-  stops with 'Timestep too small' at a p2 rising edge, so the benches keep trtol at 1.
+  a clock cycle, most of them at the four clock edges, and an angle run takes 28 CPU minutes. With
+  `set xtrtol=7`, or with reltol at its default of 1e-3, the run stops with 'Timestep too small' at a
+  rising phase edge or at the clock generator's first settling. The same happens with no XSPICE device
+  at all. gmin, rshunt, maxord, itl4, chgtol, a maximum step, hysteresis on the bridges and ideal
+  resistors in place of rppd did not cure it. The clock generator alone runs through, and so do the
+  switch drivers on ideal phases, and one driver on the real clock generator. It is the clock generator
+  loaded by the 22 latching drivers that stops, so the benches keep trtol at 1 for now.
+- A dynamic switch driver (precharged in the gaps, evaluated in its phase, with a static output inverter)
+  and a clock generator with a single RC delay line run through at trtol 7, but take 6,100 points for
+  40 us of the whole circuit against 9,300, which is too little gain. The cost per clock edge, not the
+  trtol setting, is what has to come down before the locked rows fit the CI time.
