@@ -37,12 +37,15 @@ The rows that are not met or not run yet are listed in signoff/pending.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error at 44, 100, 152, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each | angle, tt, 7a38c8d | schematic |
-| angle code error at 1.5 degrees | at most 1 LSB | 0 LSB | angle, tt, an earlier state without the warm-up cycles | schematic |
-| active supply current during a conversion, both supplies (a) | at most 80 uA | 49.6 to 49.9 uA | angle, tt, 7a38c8d (runs at the seven angles above) | schematic |
-| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000010 and 1_11100100 | angle, tt, 7a38c8d | schematic |
+| angle code error at the eight typical angles (1.5 to 337 degrees) | at most 1 LSB | 0 LSB at each | angle, tt, 7a38c8d | schematic |
+| angle code error at 62 and 133 degrees | at most 1 LSB | 0 LSB at each | angle, tt, 7a38c8d | schematic |
+| angle code error at 3 degrees | at most 1 LSB | 0 LSB | angle, slow, 7a38c8d | schematic |
+| angle code error at 133 degrees | at most 1 LSB | 0 LSB | angle, fast, 7a38c8d | schematic |
+| active supply current during a conversion at 1.5 degrees, both supplies (a) | at most 80 uA | 49.7 uA | angle, tt, 7a38c8d | schematic |
+| active supply current at 133 degrees (a) | | 51.5 uA | angle, fast, 7a38c8d | schematic |
+| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000010 and 1_11100100 (tt), 0_11000010 and 1_11101001 (slow), 0_11000000 and 1_11100010 (fast) | angle, 7a38c8d | schematic |
 | worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg | stability, tt and slow, 7a38c8d | schematic |
-| effective radix of staircase and accumulator | 0.505 to 0.545 | 0.527 (a = 0.530, b = 1.004) | radix, tt, before the warm-up cycles of the radix sequencer | schematic |
+| effective radix of staircase and accumulator | 0.505 to 0.545 | 0.5065 (a = 0.5125, b = 1.012) | radix, tt, 7a38c8d, no mismatch | schematic |
 | comparator offset with A's I/O capacitance on x | 2 nA budget | +0.10 nA (tt), +0.04 nA (slow), -0.06 nA (fast) | comparator, its own phase sources, before the split of its x port | schematic |
 
 (a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.

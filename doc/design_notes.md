@@ -78,7 +78,9 @@ schematic simulations at the typical corner unless a note says otherwise.
   at all. gmin, rshunt, maxord, itl4, chgtol, a maximum step, hysteresis on the bridges and ideal
   resistors in place of rppd did not cure it. The clock generator alone runs through, and so do the
   switch drivers on ideal phases, and one driver on the real clock generator. It is the clock generator
-  loaded by the 22 latching drivers that stops, so the benches keep trtol at 1 for now.
+  loaded by the 22 latching drivers that stops, so the benches keep trtol at 1 for now. Even at trtol 1
+  the radix bench stopped the same way at 135 us at both the slow and the fast corner, at a clock edge,
+  so the trap is in the circuit's edges and not only in the step control.
 - A dynamic switch driver (precharged in the gaps, evaluated in its phase, with a static output inverter)
   and a clock generator with a single RC delay line run through at trtol 7, but take 6,100 points for
   40 us of the whole circuit against 9,300, which is too little gain. The cost per clock edge, not the
