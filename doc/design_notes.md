@@ -81,7 +81,11 @@ schematic simulations at the typical corner unless a note says otherwise.
   loaded by the 22 latching drivers that stops, so the benches keep trtol at 1 for now. Even at trtol 1
   the radix bench stopped the same way at 135 us at both the slow and the fast corner, at a clock edge,
   so the trap is in the circuit's edges and not only in the step control.
-- A dynamic switch driver (precharged in the gaps, evaluated in its phase, with a static output inverter)
-  and a clock generator with a single RC delay line run through at trtol 7, but take 6,100 points for
-  40 us of the whole circuit against 9,300, which is too little gain. The cost per clock edge, not the
-  trtol setting, is what has to come down before the locked rows fit the CI time.
+- The latching switch drivers and the first clock generator were replaced. Each switch driver is now
+  dynamic: its inner node is precharged in the gaps and evaluated in its phase, with a static inverter
+  at the output. The clock generator has one RC delay line, a ratioed level shifter, an RC-slowed clock
+  input and small capacitors on its arming nodes, so that ngspice has already shortened its step when a
+  phase gate switches. With these cells the whole circuit runs through 40 us at `xtrtol=7` at tt, slow
+  and fast, in 5,800 to 6,000 time points, against 10,100 to 10,900 for the old cells at trtol 1, which
+  stopped at trtol 7. That is a factor of about 1.7, not yet enough for the locked rows to fit the CI
+  time, and the benches still set `xtrtol=1` until the new cells are checked in the whole circuit.
