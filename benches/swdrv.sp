@@ -74,11 +74,6 @@ meas tran phf2_sw trig v(p1) val=$&mid_q fall=1 td=12.4u targ v(sw) val=$&mid_q 
 * SWDRV HELD STATES
 meas tran sw_off_max max v(sw) from=0.4u to=2.45u
 meas tran sw_hold_min min v(sw) from=12.05u to=12.45u
-meas tran swb_hold_min min v(swb) from=0.4u to=2.45u
-
-* CHARGE FROM VDDQ OVER TWO PERIODS
-let iq_load = (v(vdda) - v(vddq))/100k
-meas tran iq_avg avg iq_load from=2.5u to=12.5u
 
 * SWDRV2 BOTH PHASES
 meas tran p1_sw2 trig v(p1) val=$&mid_q rise=1 td=5.2u targ v(sw2) val=$&mid_q rise=1 td=5.2u
@@ -115,10 +110,9 @@ let phase_fall2_ns = p1f_sw2 * 1e9
 if p2f_sw2 * 1e9 > phase_fall2_ns
   let phase_fall2_ns = p2f_sw2 * 1e9
 end
-let iq_ua = iq_avg * 1e6
-print en_to_sw_ns ph_to_sw_ns full_swing_ns phase_fall_ns phase_fall_10pct_ns swb_rise_90pct_ns sw_off_max sw_hold_min swb_hold_min vq_ref iq_ua
+print en_to_sw_ns ph_to_sw_ns full_swing_ns phase_fall_ns phase_fall_10pct_ns swb_rise_90pct_ns sw_off_max sw_hold_min vq_ref
 print delay2_ns phase_fall2_ns sw2_off_max
-echo "SWDRV delay_ns=$&delay_ns phase_fall_ns=$&phase_fall_ns full_swing_ns=$&full_swing_ns swb_hold_min=$&swb_hold_min iq_ua=$&iq_ua"
+echo "SWDRV delay_ns=$&delay_ns phase_fall_ns=$&phase_fall_ns full_swing_ns=$&full_swing_ns"
 echo "SWDRV2 delay_ns=$&delay2_ns phase_fall_ns=$&phase_fall2_ns"
 .endc
 .end

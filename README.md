@@ -33,9 +33,7 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 
 Every figure names its bench, its corner and the commit of the run, and whether it comes from the
 schematic, an extracted layout or the model. Nothing is drawn yet, so every figure is from the schematic.
-The rows that are not met or not run yet are listed in signoff/pending. The runs of commit 7a38c8d used
-the first clock generator and latching switch drivers; commit e3d18a2 replaced both with cells that
-simulate faster, and the whole-circuit rows have not been run again on them.
+The rows that are not met or not run yet are listed in signoff/pending.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
@@ -54,12 +52,11 @@ simulate faster, and the whole-circuit rows have not been run again on them.
 
 ## Simulation cost
 
-The macro holds 274 MOS devices (analog core 132, clock generator 24, bias 11, 22 switch drivers 104,
-three bus switches); at commit 7a38c8d it held 298. With any XSPICE device in the deck, ngspice forces trtol
+The macro holds 298 MOS devices (analog core 132, clock generator 30, bias 11, 22 switch drivers 122,
+three bus switches). With any XSPICE device in the deck, ngspice forces trtol
 to 1, and the whole circuit then takes about 1,300 time points a clock cycle, most of them at the four clock edges. One angle run
 (144 cycles, 720 us) took 28 CPU minutes alone and about 46 minutes with seven others on this 8-core
-machine (tt, commit 7a38c8d). The budgets below are cycles times 1,300 points at about 10 ms a point,
-for the cells of commit 7a38c8d.
+machine (tt, commit 7a38c8d). The budgets below are cycles times 1,300 points at about 10 ms a point.
 
 | bench | cycles | time points | CPU minutes, alone |
 |---|---|---|---|

@@ -81,11 +81,10 @@ schematic simulations at the typical corner unless a note says otherwise.
   loaded by the 22 latching drivers that stops, so the benches keep trtol at 1 for now. Even at trtol 1
   the radix bench stopped the same way at 135 us at both the slow and the fast corner, at a clock edge,
   so the trap is in the circuit's edges and not only in the step control.
-- The latching switch drivers and the first clock generator were replaced. Each switch driver is now
-  dynamic: its inner node is precharged in the gaps and evaluated in its phase, with a static inverter
-  at the output. The clock generator has one RC delay line, a ratioed level shifter, an RC-slowed clock
-  input and small capacitors on its arming nodes, so that ngspice has already shortened its step when a
-  phase gate switches. With these cells the whole circuit runs through 40 us at `xtrtol=7` at tt, slow
-  and fast, in 5,800 to 6,000 time points, against 10,100 to 10,900 for the old cells at trtol 1, which
-  stopped at trtol 7. That is a factor of about 1.7, not yet enough for the locked rows to fit the CI
-  time, and the benches still set `xtrtol=1` until the new cells are checked in the whole circuit.
+- We tried a dynamic switch driver (inner node precharged in the gaps and evaluated in its phase, with a
+  static output inverter) and a clock generator with one RC delay line, a ratioed level shifter, an
+  RC-slowed clock input and small capacitors on its arming nodes. The whole circuit then ran through
+  40 us at `xtrtol=7` at tt, slow and fast in 5,800 to 6,000 time points, against 10,100 to 10,900 for
+  the present cells at trtol 1. A full angle run at tt with them still stopped with 'Timestep too small'
+  at 50 us, so the cells were not taken over, and the gain of about 1.7 would not have been enough for
+  the CI time either.
