@@ -44,6 +44,7 @@ The rows that are not met or not run yet are listed in signoff/pending.
 | active supply current during a conversion at 1.5 degrees, both supplies (a) | at most 80 uA | 49.7 uA | angle, tt, 7a38c8d | schematic |
 | active supply current at 133 degrees (a) | | 51.5 uA | angle, fast, 7a38c8d | schematic |
 | fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000010 and 1_11100100 (tt), 0_11000010 and 1_11101001 (slow), 0_11000000 and 1_11100010 (fast) | angle, 7a38c8d | schematic |
+| residual offset after trim, worst of both inputs, after a full-scale and a zero-field conversion | at most 15 nA | 8.7 nA (S1 0.6 nA, S2 8.7 nA), pins at 1.46 and 1.31 V | residual, tt, 7a38c8d, no mismatch | schematic |
 | worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg | stability, tt and slow, 7a38c8d | schematic |
 | effective radix of staircase and accumulator | 0.505 to 0.545 | 0.5065 (a = 0.5125, b = 1.012) | radix, tt, 7a38c8d, no mismatch | schematic |
 | comparator offset with A's I/O capacitance on x | 2 nA budget | +0.10 nA (tt), +0.04 nA (slow), -0.06 nA (fast) | comparator, its own phase sources, before the split of its x port | schematic |
