@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim table test logic signoff demo clean
+.PHONY: all cosim table sources test logic signoff demo clean
 
 all: cosim
 
@@ -11,6 +11,10 @@ table: rtl/ratrim_angle_table.svh
 
 rtl/ratrim_angle_table.svh: scripts/gen_angle_table.py
 	$(PYTHON) scripts/gen_angle_table.py --radix 0.52 --output $@
+
+# Clock, power-up and square-wave sources of the benches as explicit PWL lists
+sources: scripts/gen_sources.py
+	$(PYTHON) scripts/gen_sources.py
 
 # Icarus models of the FSM, the tester and the radix sequencer for ngspice's d_cosim
 cosim:

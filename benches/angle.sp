@@ -15,23 +15,31 @@
 .param vdd=3.3 vdig=1.2
 .param theta_deg=1.5 amp=1.2u ofs1=0.6u ofs2=-0.6u ripple_amp=0
 .include macro.inc
+Vsquare square 0 0
 Btheta theta 0 V = theta_deg
 .model ratrim_bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ratrim_bench.vvp"]
 
+* SAVED VECTORS
+.save v(done_o) v(finished_o) v(field_o) v(theta) i(vdda) i(vddd)
+.save v(angle6_o) v(angle5_o) v(angle4_o) v(angle3_o) v(angle2_o) v(angle1_o) v(angle0_o)
+.save v(trim1_8_o) v(trim1_7_o) v(trim1_6_o) v(trim1_5_o) v(trim1_4_o) v(trim1_3_o) v(trim1_2_o) v(trim1_1_o) v(trim1_0_o)
+.save v(trim2_8_o) v(trim2_7_o) v(trim2_6_o) v(trim2_5_o) v(trim2_4_o) v(trim2_3_o) v(trim2_2_o) v(trim2_1_o) v(trim2_0_o)
 .options method=gear reltol=1e-4
-.tran 100n 720u uic
+* Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
+.tran 100n 660u 0 50n uic
 .control
 set num_threads=1
-set xtrtol=1
+* ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
+set xtrtol=7
 run
 
 * ANGLE CODE AT THE END OF THE CONVERSION
 meas tran t_done when v(done_o)=0.6 rise=2
-meas tran finished find v(finished_o) at=719u
+meas tran finished find v(finished_o) at=659u
 let code = 0
 let weight = 64
 foreach bit 6 5 4 3 2 1 0
-  meas tran bit_v find v(angle{$bit}_o) at=719u
+  meas tran bit_v find v(angle{$bit}_o) at=659u
   let code = code + weight*(bit_v gt 0.6)
   let weight = weight/2
 end
@@ -45,12 +53,12 @@ print code_error_lsb
 
 * FUSED TRIM CODES: SIGN, THEN THE MAGNITUDE AS A NUMBER FROM 0 TO 255
 foreach channel 1 2
-  meas tran bit_v find v(trim{$channel}_8_o) at=719u
+  meas tran bit_v find v(trim{$channel}_8_o) at=659u
   let trim{$channel}_sign = bit_v gt 0.6
   let magnitude = 0
   let weight = 128
   foreach bit 7 6 5 4 3 2 1 0
-    meas tran bit_v find v(trim{$channel}_{$bit}_o) at=719u
+    meas tran bit_v find v(trim{$channel}_{$bit}_o) at=659u
     let magnitude = magnitude + weight*(bit_v gt 0.6)
     let weight = weight/2
   end

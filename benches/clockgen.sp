@@ -107,6 +107,5 @@ let id_ua = -id_avg * 1e6
 let iq_ua = iq_avg * 1e6
 print vq_min vq_max ia_ua id_ua iq_ua
 echo "CLOCKGEN gap_p2_p1_ns=$&gap_p2_p1_ns gap_p1_p2_ns=$&gap_p1_p2_ns gap_ns=$&gap_ns clkd_after_p2_ns=$&clkd_after_p2_ns clkd_before_p1_ns=$&clkd_before_p1_ns edge_max_ns=$&edge_max_ns"
-dge_max_ns=$&edge_max_ns"
 .endc
 .end

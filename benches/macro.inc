@@ -1,19 +1,17 @@
 * SUPPLIES AND REFERENCE
 * The run starts from discharged nodes and ramps the supplies, because the operating point of the
-* switched circuit does not converge. vddq starts charged: its 2 ms RC would outlast the run.
+* switched circuit does not converge.
 Vdda vdda_src 0 pwl(0 0 1u {vdd})
+* The deck defines the square wave on node square. Benches without supply steps hold it at 0,
+* because its edges would cut the time step every 0.5 us for nothing.
 Bripple vdda_rip vdda_src V = ripple_amp*v(ripple_on)*v(square)
 Rdda vdda_rip vdda 0.1
-* Square wave of the supply bench, with an edge 20 ns before each p1 ends.
-Vsquare square 0 pulse(0 1 0.48u 2n 2n 0.498u 1u)
 Bripple_on ripple_on 0 V = v(ripple_o)/vdig
 Vddd vddd 0 pwl(0 0 1u {vdig})
-.ic v(xdut.vddq)={vdd}
 Iref vdda iref 1u
 
-* CLOCK
-Vclk clk_src 0 pulse(0 {vdig} 10u 2n 2n 2.498u 5u)
-Rclk clk_src clk 2k
+* CLOCK AND POWER-UP STEP LIMIT
+.include clock.inc
 
 * SENSOR MODEL
 * Two currents into the pins, each through 5 MOhm and 2 pF returned to a 1.1 V node.

@@ -11,14 +11,12 @@
 .param vdd=3.3 vdig=1.2
 
 * SUPPLIES, REFERENCE AND CLOCK
-* The run starts from discharged nodes; vddq starts charged because its 2 ms RC would outlast the run.
+* The run starts from discharged nodes.
 Vdda vdda_src 0 pwl(0 0 1u {vdd})
 Rdda vdda_src vdda 0.1
 Vddd vddd 0 pwl(0 0 1u {vdig})
-.ic v(vddq)={vdd}
 Iref vdda iref 1u
-Vclk clk_src 0 pulse(0 {vdig} 10u 2n 2n 2.498u 5u)
-Rclk clk_src clk 2k
+.include clock.inc
 
 * BLOCKS
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
@@ -60,11 +58,15 @@ Rbload bload_o en_bload 2k
 Rax ax_o en_ax 2k
 Rmeter meter_o en_meter 2k
 
+* SAVED VECTORS
+.save v(meter) i(vmeter)
 .options method=gear reltol=1e-4
-.tran 100n 215u uic
+* Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
+.tran 100n 215u 0 50n uic
 .control
 set num_threads=1
-set xtrtol=1
+* ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
+set xtrtol=7
 run
 
 * READINGS OF A, ONE IN THE MIDDLE OF EACH METERED P2

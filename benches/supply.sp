@@ -15,13 +15,18 @@
 .param vdd=3.3 vdig=1.2
 .param theta_deg=0 amp=0 ofs1=0.6u ofs2=-0.6u ripple_amp=0.1
 .include macro.inc
+.include square.inc
 .model ratrim_bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ratrim_bench_supply.vvp"]
 
+* SAVED VECTORS
+.save v(ripple_o) v(finished_o) i(vatb)
 .options method=gear reltol=1e-4
-.tran 100n 1370u uic
+* Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
+.tran 100n 1370u 0 50n uic
 .control
 set num_threads=1
-set xtrtol=1
+* ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
+set xtrtol=7
 run
 
 * READS ON ATB AFTER EACH REPLAY

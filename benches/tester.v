@@ -127,8 +127,8 @@ module tester (
     convert(1'b1);
 `ifdef TESTER_ZERO_FIELD
     convert(1'b0);
-`endif
     read_bus();
+`endif
 `endif
     finished = 1'b1;
     $display("tester: finished at %t", $realtime);

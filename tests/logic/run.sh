@@ -17,6 +17,17 @@ else
   failed=$((failed + 1))
 fi
 
+# BENCH SOURCES UP TO DATE
+python3 "$root/scripts/gen_sources.py" --output-dir "$build"
+for source in clock.inc square.inc; do
+  if cmp -s "$build/$source" "$root/benches/$source"; then
+    passed=$((passed + 1))
+  else
+    echo "FAIL: benches/$source differs from scripts/gen_sources.py"
+    failed=$((failed + 1))
+  fi
+done
+
 # BENCHES
 run_bench() {
   bench=$1

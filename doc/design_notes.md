@@ -13,7 +13,8 @@ schematic simulations at the typical corner unless a note says otherwise.
   both capacitances count and the loop has a single dominant pole at gm/(C_io + C_gate), about 0.55 MHz.
   The second pole, the switch resistance against the series combination of the two capacitances, sits
   above 100 MHz. The stability bench shows about 90 degrees for the unit copier and the ratio pair. The
-  0.25 pF on the I/O node is kept because it slows the drift of a held node through the 150 ns gaps.
+  0.25 pF on the I/O node is kept because it slows the drift of a held node through the non-overlap
+  gaps.
 - A first transfer test read half the sampled current. The bench current source drove an open ideal
   switch and pushed its current through the switch's off resistance. The source is now parked on a
   voltage node when it is off.
@@ -38,8 +39,9 @@ schematic simulations at the typical corner unless a note says otherwise.
   the fast corner. A memory replica diode with an rppd above it tracks the memory Vgs and keeps at least
   0.31 V.
 - J came out 1.3% high from channel-length modulation in the NMOS mirror. The mirror is now l = 10 um.
-- Driving the clock generator's RC delay stages from the phase outputs dipped vddq by 315 mV at each
-  edge. The RC stages are now driven from vdda copies of the phases.
+- Driving the first clock generator's RC delay stages from the phase outputs dipped vddq by 315 mV at
+  each edge, so they were driven from vdda copies of the phases. The RC stages are gone since (see
+  Simulation).
 
 ## Comparator
 
@@ -64,27 +66,37 @@ schematic simulations at the typical corner unless a note says otherwise.
 
 - The operating point of the whole circuit does not converge (gmin and source stepping fail, and the
   transient fallback ends in NaN). Every whole-circuit bench starts from discharged nodes with the
-  supplies ramped over 1 us and the clock held for 10 us. vddq starts charged because its 2 ms RC would
-  outlast the run.
+  supplies ramped over 1 us and the clock held for 10 us. vddq starts charged to vdd. An earlier note
+  gave its RC as 2 ms; the filter is 98 kOhm on 20 pF, so it is 2 us.
 - ngspice loads one Icarus engine per process. A second d_cosim instance for the tester crashed, so the
   FSM and the tester are compiled into one vvp and meet through the bench's nodes. The top cell ends at
   the FSM's line inputs and comparator and clock outputs.
 - ivlng carries at most 32 bits per port, and a 33-bit port hung ngspice, so the FSM wrapper has two
   output ports.
-- With any XSPICE device ngspice forces trtol to 1. The whole circuit then takes about 1,300 time points
-  a clock cycle, most of them at the four clock edges, and an angle run takes 28 CPU minutes. With
-  `set xtrtol=7`, or with reltol at its default of 1e-3, the run stops with 'Timestep too small' at a
-  rising phase edge or at the clock generator's first settling. The same happens with no XSPICE device
-  at all. gmin, rshunt, maxord, itl4, chgtol, a maximum step, hysteresis on the bridges and ideal
-  resistors in place of rppd did not cure it. The clock generator alone runs through, and so do the
-  switch drivers on ideal phases, and one driver on the real clock generator. It is the clock generator
-  loaded by the 22 latching drivers that stops, so the benches keep trtol at 1 for now. Even at trtol 1
-  the radix bench stopped the same way at 135 us at both the slow and the fast corner, at a clock edge,
-  so the trap is in the circuit's edges and not only in the step control.
-- We tried a dynamic switch driver (inner node precharged in the gaps and evaluated in its phase, with a
-  static output inverter) and a clock generator with one RC delay line, a ratioed level shifter, an
-  RC-slowed clock input and small capacitors on its arming nodes. The whole circuit then ran through
-  40 us at `xtrtol=7` at tt, slow and fast in 5,800 to 6,000 time points, against 10,100 to 10,900 for
-  the present cells at trtol 1. A full angle run at tt with them still stopped with 'Timestep too small'
-  at 50 us, so the cells were not taken over, and the gain of about 1.7 would not have been enough for
-  the CI time either.
+- With any XSPICE device ngspice forces trtol to 1 unless `xtrtol` is set. The first clock generator
+  made its non-overlap gaps (about 300 ns) with RC delay lines and arming inverters. With it the whole
+  circuit took about 1,300 time points a clock cycle at trtol 1, most of them in eight clusters around
+  the clock generator's edges, and an angle run took 28 CPU minutes. Every larger step we tried stopped
+  with 'Timestep too small' at some corner: `xtrtol` 2, 3 and 7, 7 with a 10 ns maximum step, reltol
+  2e-4 or 1e-3, and trapezoidal integration. The stops lay at the arming edges, where an RC node crosses
+  its inverter inside a long time step and raises p1 or p2, and in the power-up. cshunt, pivrel, KLU,
+  gmin, rshunt, itl4, chgtol and a larger supply resistance did not cure it.
+- A dynamic switch driver with a one-RC clock generator ran 40 us at `xtrtol=7` but stopped at 50 us in
+  a full angle run, so it was not taken over.
+- The clock generator is now a NOR latch in which each phase waits for the other phase line itself,
+  with a weak pull-up that sets a gap of about 9 ns, and clkd comes from p2 through a VDDD inverter.
+  Every phase edge follows a clk edge within 15 ns and no edge comes from a slow RC node. The whole
+  circuit then ran 60 us from power-up at tt, slow and fast at trtol 7, in about 370 to 480 time points
+  a cycle, and the clock generator has 24 devices instead of 30.
+- At trtol 7 some runs still stopped in the supply ramp. The benches now place a breakpoint every 50 ns
+  through the first 10 us, and vddq ramps with vdda instead of starting charged.
+- The radix bench and the whole circuit then stopped at exactly one clock edge, at 135 us in most runs
+  and at 150 or 155 us in others. The edge moved with the delay of the PULSE source, and the same deck
+  with the clock written as a PWL list ran through, so the fault lies in how the PULSE source rounds
+  its corner times. The periodic sources (clock, power-up breakpoints, the supply bench's square wave)
+  are PWL lists written by scripts/gen_sources.py. The stop of the radix bench at 135 us at slow and
+  fast in the first cut was most likely the same fault.
+- The supply bench's square wave sat in the shared bench include, so every run had its breakpoints
+  every 0.5 us at zero amplitude, about 10% of the time points. Only the supply bench has it now. The
+  decks also save only the vectors that they measure; CPU time alone did not change, and neither did
+  the slowdown of about 1.6 with seven other runs on the 8 cores.
