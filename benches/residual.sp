@@ -25,8 +25,10 @@ Vsquare square 0 0
 .tran 100n 1030u 0 50n uic
 .control
 set num_threads=1
-* ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
-set xtrtol=7
+* ngspice would drop trtol to 1 for the XSPICE devices. At 7, two of nine mismatch runs of the
+* residual bench stopped with 'Timestep too small' 150 to 200 ns after a clock edge; at 3 both ran
+* through those places.
+set xtrtol=3
 run
 
 * READS ON ATB IN THE THIRD P1 OF EACH TEST-BUS SETTING

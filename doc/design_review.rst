@@ -54,8 +54,10 @@ item is listed in signoff/pending.
      - CI time. About 1,000 time points a cycle at 350 devices put the rows at 8 to 16 CPU hours.
      - blocks CI
      - Whole circuit at most 300 devices. Bench budgets from measured points a cycle. Circuit faults aimed
-       at short rows.
-     - CPU table in the README, CI wall time on a clean clone
+       at short rows. A clock generator whose phase edges all follow a clk edge within 15 ns, so the
+       benches run at trtol 7.
+     - CPU table and CI wall time in the README. The residual and supply runs still do not fit CI and
+       are listed in signoff/pending
    * - R7
      - Supply square wave at 1 MHz, five times the clock. Samples taken in both phases see VDDA in
        opposite states, so the kicks add in every weight.
@@ -92,19 +94,19 @@ item is listed in signoff/pending.
        the park load P in between. The same three cycles let every other copier sample once, because a
        first sample from a discharged gate is slew limited. The residual bench trims from discharged gates
        and reads a zero-field conversion that follows a full-scale one.
-     - residual bench
+     - residual bench, run by hand at tt with the first clock generator (8.7 nA); its CI runs are cut
+       for time and listed in signoff/pending
    * - S2
      - The signal gain of a channel is b to the power of its accepted trim bits, so channels with
        different codes see different gains, and benches with equal and opposite offsets hide it.
      - can eat the angle limit
      - Budget the accumulator loss per accepted bit at 0.3% at most, and run angles near 45 degrees with
        offsets of 0 and 0.60 uA both ways round.
-     - not built yet (pending): the accumulator loss is to be measured in the radix bench and the runs
-       with unequal offsets are to be added to the angle bench
+     - project rows angle_error_offset_on_sine and angle_error_offset_on_cosine. The radix bench reads
+       b = 1.0099 at tt, outside the 0.3% budget, which stays listed in signoff/pending
    * - S3
      - No transistor run covers the octant from 45 to 90 degrees, so a decoding error common to the FSM
        and the model would pass every angle row.
      - misses a logic fault
      - Add an angle such as 62 degrees to the typical angle runs.
-     - logic bench at 50 and 62 degrees; the locked typical row has no angle in that octant, so a
-       transistor run there is listed in signoff/pending
+     - project row angle_error_second_octant at 62 degrees, and the logic bench at 50 and 62 degrees

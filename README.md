@@ -37,39 +37,46 @@ The rows that are not met or not run yet are listed in signoff/pending.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error at the eight typical angles (1.5 to 337 degrees) | at most 1 LSB | 0 LSB at each | angle, tt, 7a38c8d | schematic |
-| angle code error at 62 and 133 degrees | at most 1 LSB | 0 LSB at each | angle, tt, 7a38c8d | schematic |
-| angle code error at 3 degrees | at most 1 LSB | 0 LSB | angle, slow, 7a38c8d | schematic |
-| angle code error at 133 degrees | at most 1 LSB | 0 LSB | angle, fast, 7a38c8d | schematic |
-| active supply current during a conversion at 1.5 degrees, both supplies (a) | at most 80 uA | 49.7 uA | angle, tt, 7a38c8d | schematic |
-| active supply current at 133 degrees (a) | | 51.5 uA | angle, fast, 7a38c8d | schematic |
-| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000010 and 1_11100100 (tt), 0_11000010 and 1_11101001 (slow), 0_11000000 and 1_11100010 (fast) | angle, 7a38c8d | schematic |
-| residual offset after trim, worst of both inputs, after a full-scale and a zero-field conversion | at most 15 nA | 8.7 nA (S1 0.6 nA, S2 8.7 nA), pins at 1.46 and 1.31 V | residual, tt, 7a38c8d, no mismatch | schematic |
+| angle code error at 1.5, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each | angle, tt, e8efade (trtol 7) | schematic |
+| angle code error at 133 degrees | at most 1 LSB | 0 LSB | angle, fast, hand run on the cells of e8efade (trtol 7, 100 ns step limit) | schematic |
+| active supply current during a conversion at 1.5 degrees, both supplies (a) | at most 80 uA | 45.8 uA | angle, tt, e8efade (trtol 7) | schematic |
+| active supply current at 133 degrees (a) | | 47.4 uA | angle, fast, the same hand run | schematic |
+| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000001 and 1_11100100 (tt), 0_10111011 and 1_11100010 (fast) | angle, e8efade (tt) and the fast hand run | schematic |
+| effective radix of staircase and accumulator, mismatch samples 1 and 2 | 0.505 to 0.545 | 0.5124 (b = 1.0090), 0.5119 (b = 1.0097) | radix, tt, e8efade | schematic |
+| effective radix, no mismatch | 0.505 to 0.545 | 0.5126 (tt), 0.5123 (slow), 0.290 (fast, b = 1.758: not met) | radix, hand runs on the cells of e8efade (100 ns step limit) | schematic |
 | worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg | stability, tt and slow, 7a38c8d | schematic |
-| effective radix of staircase and accumulator | 0.505 to 0.545 | 0.5065 (a = 0.5125, b = 1.012) | radix, tt, 7a38c8d, no mismatch | schematic |
-| comparator offset with A's I/O capacitance on x | 2 nA budget | +0.10 nA (tt), +0.04 nA (slow), -0.06 nA (fast) | comparator, its own phase sources, before the split of its x port | schematic |
+| non-overlap gap between the phases, clkd before p1 | | 8.8 ns (tt), 8.8 ns (slow), 9.8 ns (fast); clkd 6.7 to 9.2 ns before p1 | clockgen, e8efade | schematic |
+| residual offset after trim, worst of both inputs, after a full-scale and a zero-field conversion (b) | at most 15 nA | 8.7 nA (S1 0.6 nA, S2 8.7 nA), pins at 1.46 and 1.31 V | residual, tt, 7a38c8d, no mismatch | schematic |
+| comparator offset with A's I/O capacitance on x | 2 nA budget | +0.10 nA (tt), +0.04 nA (slow), -0.06 nA (fast) | comparator, its own phase sources, 7a38c8d | schematic |
 
 (a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.
+(b) With the first clock generator, whose RC delay lines made gaps of about 300 ns.
+
+The angle runs of the table ran at trtol 7; at that setting three of the eight typical runs (44, 100
+and 152 degrees) stopped with 'Timestep too small', so the angle bench now runs at trtol 1, and CI
+gives the figures of every angle row.
 
 ## Simulation cost
 
-The macro holds 298 MOS devices (analog core 132, clock generator 30, bias 11, 22 switch drivers 122,
-three bus switches). With any XSPICE device in the deck, ngspice forces trtol
-to 1, and the whole circuit then takes about 1,300 time points a clock cycle, most of them at the four clock edges. One angle run
-(144 cycles, 720 us) took 28 CPU minutes alone and about 46 minutes with seven others on this 8-core
-machine (tt, commit 7a38c8d). The budgets below are cycles times 1,300 points at about 10 ms a point.
+The macro holds 292 MOS devices (analog core 132, clock generator 24, bias 11, 22 switch drivers 122,
+three bus switches). ngspice sets trtol to 1 for decks with XSPICE devices. The clock generator's phase
+edges all follow a clk edge within 15 ns, which lets the benches take larger steps than the first
+clock generator did: at trtol 7 the whole circuit takes about 400 to 500 time points a clock cycle
+against about 1,300 before. trtol 7 still stops some runs (see doc/design_notes.md), so each bench
+uses the largest trtol that ran through. CPU minutes below are with eight runs at once on this 8-core
+machine (e8efade).
 
-| bench | cycles | time points | CPU minutes, alone |
+| bench | cycles | trtol | CPU minutes a run |
 |---|---|---|---|
-| angle | 144 | 190,000 | 28 |
-| residual | 206 | 270,000 | 42 |
-| supply | 272 | 355,000 | 57 |
-| radix (staircase and accumulator only) | 41 | 53,000 | 4 |
+| angle | 130 | 1 | about 32 |
+| residual | 205 | 3 | about 35 |
+| supply | 272 | 3 | about 45 |
+| radix (staircase and accumulator only) | 41 | 7 | about 2 |
 | stability, comparator | AC, or 20 short transients | | under 1 |
 
-The locked rows need 17 angle runs, 9 residual runs, 3 supply runs and 15 radix runs, about 1,100 CPU
-minutes, which does not fit the CI time on 8 cores. Bringing the cost down is the open item that blocks
-a whole sign-off run in CI (see doc/design_notes.md).
+CI runs the 14 angle runs of the locked rows, the 15 radix runs and the block benches. The residual
+and supply runs and the three angle runs of the project's own review rows do not fit beside them, so
+they are cut after one minute and listed in signoff/pending.
 
 ## Use
 

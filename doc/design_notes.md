@@ -90,12 +90,24 @@ schematic simulations at the typical corner unless a note says otherwise.
   a cycle, and the clock generator has 24 devices instead of 30.
 - At trtol 7 some runs still stopped in the supply ramp. The benches now place a breakpoint every 50 ns
   through the first 10 us, and vddq ramps with vdda instead of starting charged.
+- At the slow corner a run stopped inside p1, 190 ns after a clock edge, where the comparator's second
+  stage crossed the threshold of the latch below it and the latch's inner node, floating in p1, fell
+  from 0.7 V to 0 within one 100 ns step. The benches limit the step to 50 ns, which ran through the
+  same place (a 25 ns limit took 6% more CPU time over the first 150 us).
 - The radix bench and the whole circuit then stopped at exactly one clock edge, at 135 us in most runs
   and at 150 or 155 us in others. The edge moved with the delay of the PULSE source, and the same deck
   with the clock written as a PWL list ran through, so the fault lies in how the PULSE source rounds
   its corner times. The periodic sources (clock, power-up breakpoints, the supply bench's square wave)
   are PWL lists written by scripts/gen_sources.py. The stop of the radix bench at 135 us at slow and
   fast in the first cut was most likely the same fault.
+- In the first whole sign-off run at trtol 7, two of the nine residual runs with mismatch (slow sample
+  3, tt sample 1) stopped with 'Timestep too small' 150 to 200 ns after a clock edge. The slow one ran
+  through that place at trtol 1, 2 and 3, with CPU times of 308, 263 and 236 s for its first 120 us,
+  and the tt one ran through at trtol 3.
+  Three of the eight typical angle runs at trtol 7 stopped the same way, each about 100 ns into a read
+  phase late in the conversion. The angle bench runs at trtol 1, where every angle run of the first
+  clock generator had run through, the residual and supply benches at 3, and the radix bench stays
+  at 7.
 - The supply bench's square wave sat in the shared bench include, so every run had its breakpoints
   every 0.5 us at zero amplitude, about 10% of the time points. Only the supply bench has it now. The
   decks also save only the vectors that they measure; CPU time alone did not change, and neither did
