@@ -72,11 +72,13 @@ run
 * READINGS OF A, ONE IN THE MIDDLE OF EACH METERED P2
 * First pass, every trial rejected: reading k is R0 - w(k), with R0 what B took from the idle bus.
 * Second pass, every trial accepted: reading k is R(k) - w(k), with R(k+1) = b R(k) - b w(k).
+* Rises are counted from the end of the clock hold. In the power-up at the fast corner, with p2 high
+* and the sequencer's lines still undefined, meter rose once before the sequence began.
 let index = 0
 foreach pass 1 2
   foreach k 0 1 2 3 4 5 6 7
     let index = index + 1
-    meas tran t_meter when v(meter)=1.6 rise=$&index
+    meas tran t_meter when v(meter)=1.6 rise=$&index td=10u
     let t_from = t_meter + 0.6u
     let t_to = t_meter + 1.6u
     meas tran i_meter avg i(vmeter) from=t_from to=t_to

@@ -41,7 +41,8 @@ item is listed in signoff/pending.
    * - R4
      - The comparator's second stage sits at its trip point during precharge and draws about 35 uA.
      - blocks active current
-     - The second stage is gated by p2.
+     - The plan gated the second stage with p2. That kicked y and vbp at each read, so the stage runs
+       instead from a 0.5 uA source in every phase, and at its trip point it draws no more than that.
      - active_current, comparator bench current_ua
    * - R5
      - The trim has an X-reads-S step that the conversion lacked, and held I/O nodes floated, so trim
