@@ -74,6 +74,10 @@ meas tran idda avg i(vdda) from=t_start to=t_done
 meas tran iddd avg i(vddd) from=t_start to=t_done
 let active_current_ua = -(idda + iddd)*1e6
 print active_current_ua
+
+* COST OF THE RUN
+let time_points = length(time)
+print time_points
 rusage
 .endc
 .end

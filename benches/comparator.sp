@@ -2,7 +2,6 @@ comparator: offset, small-input decision after a large opposite one, supply curr
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.temp 27
 .param vdd=3.3 vdig=1.2
 .param iin=0 ilarge=0.7u
 .csparam vdig={vdig}
@@ -22,27 +21,21 @@ Iref vdda iref 1u
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
 Vst iref_st 0 1
 
-* Copier A and its twin take buffered copies of the bias lines: the kicks of the comparator reach them, while their own
-* large swings, which the bias block has to absorb anyway, stay out of the offset.
-Ebp vbpa 0 vbp 0 1
-Ebpc vbpca 0 vbpc 0 1
 
 * DEVICE UNDER TEST
 Xdut x x y pre preb p2 p2b cmp vbp vbpc vddac vddq vddd 0 comparator
 Ccmp cmp 0 10f
 
 * COPIER A ON THE READ PATH
-XA a gr gr p1 p1b vbpa vbpca vbnc vdda 0 copier
+XA a gr gr p1 p1b vbp vbpc vbnc vdda 0 copier
 XMAX a preb sbus 0 sg13_hv_nmos w=1u l=0.45u
 XMRD sbus preb x 0 sg13_hv_nmos w=1u l=0.45u
 
-* sbus is parked at the zero-signal voltage in p1 by an ideal switch, so the park itself brings no charge into the read.
-Spark sbus gr p1 0 park
-.model park sw vt=1.5 vh=0.1 ron=1k roff=1e15
+XMSP sbus p1 x 0 sg13_hv_nmos w=1u l=0.45u $ idle bus held at the trip point in p1, as the macro's sbpark switch does
 
 * GATE TWIN OF COPIER A
 * The held gate follows a diode-connected twin, so copier A delivers exactly the test current and no hold error of its own.
-XR gr gr gr 0 0 vbpa vbpca vbnc vdda 0 copier
+XR gr gr gr 0 0 vbp vbpc vbnc vdda 0 copier
 
 * PHASES
 Vp1 p1s 0 pulse(0 {vdd} 0.3u 10n 10n 2.19u 5u)

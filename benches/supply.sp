@@ -25,10 +25,9 @@
 .tran 100n 1370u 0 50n uic
 .control
 set num_threads=1
-* ngspice would drop trtol to 1 for the XSPICE devices. At 7, two of nine mismatch runs of the
-* residual bench stopped with 'Timestep too small' 150 to 200 ns after a clock edge; at 3 both ran
-* through those places.
-set xtrtol=3
+* trtol stays at 1, as ngspice sets it for the XSPICE devices. At 3, two of nine mismatch runs of
+* the residual bench stopped with 'Timestep too small' 140 to 190 ns after a clock edge.
+set xtrtol=1
 run
 
 * READS ON ATB AFTER EACH REPLAY
@@ -55,5 +54,10 @@ if shift2_na gt offset_shift_na
 end
 print shift1_na shift2_na
 print offset_shift_na
+
+* COST OF THE RUN
+let time_points = length(time)
+print time_points
+rusage
 .endc
 .end

@@ -57,8 +57,7 @@ item is listed in signoff/pending.
      - Whole circuit at most 300 devices. Bench budgets from measured points a cycle. Circuit faults aimed
        at short rows. A clock generator whose phase edges all follow a clk edge within 15 ns, so the
        benches run at trtol 7.
-     - CPU table and CI wall time in the README. The residual and supply runs still do not fit CI and
-       are listed in signoff/pending
+     - CPU table and CI wall time in the README. Every bench runs to its end in CI
    * - R7
      - Supply square wave at 1 MHz, five times the clock. Samples taken in both phases see VDDA in
        opposite states, so the kicks add in every weight.
@@ -95,8 +94,8 @@ item is listed in signoff/pending.
        the park load P in between. The same three cycles let every other copier sample once, because a
        first sample from a discharged gate is slew limited. The residual bench trims from discharged gates
        and reads a zero-field conversion that follows a full-scale one.
-     - residual bench, run by hand at tt with the first clock generator (8.7 nA); its CI runs are cut
-       for time and listed in signoff/pending
+     - residual_offset at every corner with three mismatch samples. One typical sample stops with
+       'Timestep too small', so the row is listed in signoff/pending
    * - S2
      - The signal gain of a channel is b to the power of its accepted trim bits, so channels with
        different codes see different gains, and benches with equal and opposite offsets hide it.
@@ -110,4 +109,5 @@ item is listed in signoff/pending.
        and the model would pass every angle row.
      - misses a logic fault
      - Add an angle such as 62 degrees to the typical angle runs.
-     - project row angle_error_second_octant at 62 degrees, and the logic bench at 50 and 62 degrees
+     - angle_error_typ, whose nine typical angles include 62 degrees, and the logic bench at 50 and 62
+       degrees
