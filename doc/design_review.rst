@@ -103,7 +103,8 @@ item is listed in signoff/pending.
      - Budget the accumulator loss per accepted bit at 0.3% at most, and run angles near 45 degrees with
        offsets of 0 and 0.60 uA both ways round.
      - project rows angle_error_offset_on_sine and angle_error_offset_on_cosine. The radix bench reads
-       b = 1.0099 at tt, outside the 0.3% budget, which stays listed in signoff/pending
+       b = 1.006 to 1.010 over the corners, outside the 0.3% budget, which stays listed in
+       signoff/pending
    * - S3
      - No transistor run covers the octant from 45 to 90 degrees, so a decoding error common to the FSM
        and the model would pass every angle row.

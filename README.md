@@ -37,46 +37,49 @@ The rows that are not met or not run yet are listed in signoff/pending.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error at 1.5, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each | angle, tt, e8efade (trtol 7) | schematic |
-| angle code error at 133 degrees | at most 1 LSB | 0 LSB | angle, fast, hand run on the cells of e8efade (trtol 7, 100 ns step limit) | schematic |
-| active supply current during a conversion at 1.5 degrees, both supplies (a) | at most 80 uA | 45.8 uA | angle, tt, e8efade (trtol 7) | schematic |
-| active supply current at 133 degrees (a) | | 47.4 uA | angle, fast, the same hand run | schematic |
-| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000001 and 1_11100100 (tt), 0_10111011 and 1_11100010 (fast) | angle, e8efade (tt) and the fast hand run | schematic |
-| effective radix of staircase and accumulator, mismatch samples 1 and 2 | 0.505 to 0.545 | 0.5124 (b = 1.0090), 0.5119 (b = 1.0097) | radix, tt, e8efade | schematic |
-| effective radix, no mismatch | 0.505 to 0.545 | 0.5126 (tt), 0.5123 (slow), 0.290 (fast, b = 1.758: not met) | radix, hand runs on the cells of e8efade (100 ns step limit) | schematic |
+| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each | angle, tt, 3df9ffe | schematic |
+| angle code error at 3 and 133 degrees | at most 1 LSB | 0 LSB at each | angle, slow and fast, 3df9ffe | schematic |
+| angle code error at 44 degrees with offsets of 0 and +0.60 uA, both ways round | at most 1 LSB | 0 LSB at each | angle_review, tt, 3df9ffe | schematic |
+| active supply current during a conversion, both supplies (a) | at most 80 uA | 45.9 uA at 1.5 degrees, 45.8 to 46.2 uA over the nine typical angles | angle, tt, 3df9ffe | schematic |
+| active supply current at 3 and 133 degrees (a) | | 45.7 to 46.0 uA (slow), 47.2 to 47.4 uA (fast) | angle, slow and fast, 3df9ffe | schematic |
+| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000001 and 1_11100100 (tt), 0_11000001 and 1_11101001 (slow), 0_10111010 and 1_11100010 (fast) | angle, 3df9ffe | schematic |
+| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5119 to 0.5130 (tt), 0.5114 to 0.5128 (slow), 0.5133 to 0.5145 (fast) | radix, 3df9ffe | schematic |
+| accumulator transfer gain b in the same runs | within 0.3% of 1 (budget) | 1.0090 to 1.0098 (tt), 1.0095 to 1.0104 (slow), 1.0062 to 1.0073 (fast), not met | radix, 3df9ffe | schematic |
+| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 5.4 and 6.6 nA (tt, sample 3 stopped), 3.1 to 4.6 nA (slow), 10.9 to 12.5 nA (fast) | residual, 69b1765 | schematic |
+| sensor pin voltages during the residual reads | | 1.47 to 1.50 V (channel 1), 1.28 to 1.34 V (channel 2) | residual, all corners, 69b1765 | schematic |
+| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 5.6 nA (tt), 0.001 nA (slow), 0.003 nA (fast) | supply, 69b1765 | schematic |
 | worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg | stability, tt and slow, 7a38c8d | schematic |
 | non-overlap gap between the phases, clkd before p1 | | 8.8 ns (tt), 8.8 ns (slow), 9.8 ns (fast); clkd 6.7 to 9.2 ns before p1 | clockgen, e8efade | schematic |
-| residual offset after trim, worst of both inputs, after a full-scale and a zero-field conversion (b) | at most 15 nA | 8.7 nA (S1 0.6 nA, S2 8.7 nA), pins at 1.46 and 1.31 V | residual, tt, 7a38c8d, no mismatch | schematic |
-| comparator offset with A's I/O capacitance on x | 2 nA budget | +0.10 nA (tt), +0.04 nA (slow), -0.06 nA (fast) | comparator, its own phase sources, 7a38c8d | schematic |
+| comparator offset with A's I/O capacitance on x | 2 nA budget | +0.88 nA (tt), +0.98 nA (slow), +0.74 nA (fast) | comparator, 69b1765 | schematic |
+| comparator supply current, both supplies | | 1.50 uA (tt), 1.50 uA (slow), 1.59 uA (fast) | comparator, 69b1765 | schematic |
 
 (a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.
-(b) With the first clock generator, whose RC delay lines made gaps of about 300 ns.
+(b) The trim starts from discharged gates, and the read follows a full-scale conversion and a
+zero-field one. At tt, mismatch sample 3 stopped with 'Timestep too small' at 702.9 us, so the row is
+listed in signoff/pending.
 
-The angle runs of the table ran at trtol 7; at that setting three of the eight typical runs (44, 100
-and 152 degrees) stopped with 'Timestep too small', so the angle bench now runs at trtol 1, and CI
-gives the figures of every angle row.
+The slow and fast runs use the slow and fast corners of the locked limits (ss, 3.0 V, -40 C, and ff,
+3.6 V, 125 C). The comparator bench resolves a 3.5 nA input after 0.7 uA of the other sign at every
+corner.
 
 ## Simulation cost
 
 The macro holds 292 MOS devices (analog core 132, clock generator 24, bias 11, 22 switch drivers 122,
-three bus switches). ngspice sets trtol to 1 for decks with XSPICE devices. The clock generator's phase
-edges all follow a clk edge within 15 ns, which lets the benches take larger steps than the first
-clock generator did: at trtol 7 the whole circuit takes about 400 to 500 time points a clock cycle
-against about 1,300 before. trtol 7 still stops some runs (see doc/design_notes.md), so each bench
-uses the largest trtol that ran through. CPU minutes below are with eight runs at once on this 8-core
-machine (e8efade).
+three bus switches). ngspice sets trtol to 1 for decks with XSPICE devices, and the whole-circuit
+benches keep it there, because at 3 and 7 some runs stopped with 'Timestep too small' (see
+doc/design_notes.md). The time points and CPU seconds below come from the run logs of the hand runs
+named in the results table, with the number of runs that shared the 8 cores of this machine.
 
-| bench | cycles | trtol | CPU minutes a run |
-|---|---|---|---|
-| angle | 130 | 1 | about 32 |
-| residual | 205 | 3 | about 35 |
-| supply | 272 | 3 | about 45 |
-| radix (staircase and accumulator only) | 41 | 7 | about 2 |
-| stability, comparator | AC, or 20 short transients | | under 1 |
+| bench | cycles | trtol | time points a cycle | CPU seconds a run | runs at once |
+|---|---|---|---|---|---|
+| angle | 130 | 1 | not printed by these runs | 680 to 720 | 8 |
+| residual | 205 | 1 | about 770 | 1,660 to 1,730 | 12 |
+| supply | 272 | 1 | about 890 | 2,220 to 2,260 | 12 |
+| radix (staircase and accumulator only) | 41 | 7 | | about 50 | 3 |
+| stability, comparator | AC, or 20 short transients | | | under 60 | |
 
-CI runs the 14 angle runs of the locked rows, the 15 radix runs and the block benches. The residual
-and supply runs and the three angle runs of the project's own review rows do not fit beside them, so
-they are cut after one minute and listed in signoff/pending.
+CI runs every bench to its end: 17 angle runs, 9 residual runs, 3 supply runs, 15 radix runs and the
+block benches, about 460 CPU minutes in all.
 
 ## Use
 

@@ -117,15 +117,18 @@ schematic simulations at the typical corner unless a note says otherwise.
 
 - The radix bench counted the rises of its meter line from time zero. At the fast corner, with clk held
   low in the power-up, p2 is high while the sequencer's lines are still undefined, and meter rose once
-  at 4.5 us before the sequence began. Every reading then shifted by one, and the row read c_eff = 0.290
-  (b = 1.758). The rises are now counted from the end of the clock hold, and the five mismatch samples
+  at 4.3 us before the sequence began. Every reading then shifted by one, and the row read c_eff = 0.290
+  without mismatch and 0.271 in mismatch sample 1 (b = 1.88). The rises are now counted from the end of the clock hold, and the five mismatch samples
   at fast read 0.513 to 0.515.
 - The comparator bench had its own `.temp 27`, so its slow and fast runs were at 27 C, and it parked the
   bus through an ideal switch and fed copier A through ideal buffers of the bias lines. The temperature
   line is gone, the bus is parked on x through an NMOS switch in p1 as sbpark does in the macro, and
   copier A shares the bias lines with the comparator. The offset moved from about 0.1 nA to 0.7 to
   1.0 nA, inside the 2 nA budget of the comparator.
-- At trtol 3, one of the three typical residual runs with mismatch (sample 2) stopped with 'Timestep
-  too small' at 87.6 us, 140 ns after a falling clk edge, and so did slow sample 2 at 175.2 us, 190 ns
-  after a rising one. These are the stops of the earlier notes, met again at other places. The cause at the clock edges is
-  not removed yet, and the row stays listed in signoff/pending.
+- At trtol 3, two of the nine residual runs with mismatch stopped with 'Timestep too small': tt sample 2
+  at 87.6 us, 140 ns after a falling clk edge, and slow sample 2 at 175.2 us, 190 ns after a rising one.
+  Both ran through at trtol 1, where tt sample 3 stopped instead, at 702.9 us, 360 ns after a falling
+  edge. These are the stops of the earlier notes, met again at other places, so a smaller trtol only
+  moves them. The residual and supply benches run at trtol 1 now, where the supply runs go through at
+  every corner. The cause at the clock edges is not removed yet, and the residual row stays listed in
+  signoff/pending.
