@@ -48,7 +48,7 @@ The rows that are not met or not run yet are listed in signoff/pending.
 | residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 5.4 and 6.6 nA (tt, sample 3 stopped), 3.1 to 4.6 nA (slow), 10.9 to 12.5 nA (fast) | residual, 69b1765 | schematic |
 | sensor pin voltages during the residual reads | | 1.47 to 1.50 V (channel 1), 1.28 to 1.34 V (channel 2) | residual, all corners, 69b1765 | schematic |
 | residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 5.6 nA (tt), 0.001 nA (slow), 0.003 nA (fast) | supply, 69b1765 | schematic |
-| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg | stability, tt and slow, 7a38c8d | schematic |
+| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.1 deg (slow), 88.6 deg (fast) | stability, CI of 8cf58b6 | schematic |
 | non-overlap gap between the phases, clkd before p1 | | 8.8 ns (tt), 8.8 ns (slow), 9.8 ns (fast); clkd 6.7 to 9.2 ns before p1 | clockgen, e8efade | schematic |
 | comparator offset with A's I/O capacitance on x | 2 nA budget | +0.88 nA (tt), +0.98 nA (slow), +0.74 nA (fast) | comparator, 69b1765 | schematic |
 | comparator supply current, both supplies | | 1.50 uA (tt), 1.50 uA (slow), 1.59 uA (fast) | comparator, 69b1765 | schematic |
@@ -67,19 +67,21 @@ corner.
 The macro holds 292 MOS devices (analog core 132, clock generator 24, bias 11, 22 switch drivers 122,
 three bus switches). ngspice sets trtol to 1 for decks with XSPICE devices, and the whole-circuit
 benches keep it there, because at 3 and 7 some runs stopped with 'Timestep too small' (see
-doc/design_notes.md). The time points and CPU seconds below come from the run logs of the hand runs
-named in the results table, with the number of runs that shared the 8 cores of this machine.
+doc/design_notes.md). The time points and CPU seconds below come from the run logs of the CI run of
+8cf58b6 on a clean clone on this 8-core machine, where signoff ran up to eight runs at once.
 
-| bench | cycles | trtol | time points a cycle | CPU seconds a run | runs at once |
-|---|---|---|---|---|---|
-| angle | 130 | 1 | not printed by these runs | 680 to 720 | 8 |
-| residual | 205 | 1 | about 770 | 1,660 to 1,730 | 12 |
-| supply | 272 | 1 | about 890 | 2,220 to 2,260 | 12 |
-| radix (staircase and accumulator only) | 41 | 7 | | about 50 | 3 |
-| stability, comparator | AC, or 20 short transients | | | under 60 | |
+| bench | cycles | trtol | time points a cycle | CPU seconds a run |
+|---|---|---|---|---|
+| angle | 130 | 1 | about 780 | 610 to 740 |
+| residual | 205 | 1 | about 770 | 1,030 to 1,090 (740 for the run that stopped) |
+| supply | 272 | 1 | about 890 | 1,510 to 1,550 |
+| radix (staircase and accumulator only) | 41 | 7 | | about 50 (hand runs of 3df9ffe) |
+| stability | AC | | | under 60 |
 
-CI runs every bench to its end: 17 angle runs, 9 residual runs, 3 supply runs, 15 radix runs and the
-block benches, about 460 CPU minutes in all.
+CI runs every bench to its end: 17 angle runs, 9 residual runs, 3 supply runs, 15 radix runs, the
+stability bench and the planted fault. The whole `.ci/run` of 8cf58b6 on a clean clone with an empty
+HOME took 66.5 minutes of wall time and 422 CPU minutes (user time), and ended SIGNOFF OPEN with 8 of
+the 16 rows met and every other one listed in signoff/pending.
 
 ## Use
 
