@@ -21,7 +21,6 @@ Iref vdda iref 1u
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
 Vst iref_st 0 1
 
-
 * DEVICE UNDER TEST
 Xdut x x y pre preb p2 p2b cmp vbp vbpc vddac vddq vddd 0 comparator
 Ccmp cmp 0 10f
