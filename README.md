@@ -76,7 +76,7 @@ doc/design_notes.md). The time points and CPU seconds below come from the run lo
 | residual | 205 | 1 | about 770 | 1,030 to 1,090 (740 for the run that stopped) |
 | supply | 272 | 1 | about 890 | 1,510 to 1,550 |
 | radix (staircase and accumulator only) | 41 | 7 | | about 50 (hand runs of 3df9ffe) |
-| stability | AC | | | under 60 |
+| stability | AC | | | under 1 (wall time, from the run folder's file times) |
 
 CI runs every bench to its end: 17 angle runs, 9 residual runs, 3 supply runs, 15 radix runs, the
 stability bench and the planted fault. The whole `.ci/run` of 8cf58b6 on a clean clone with an empty

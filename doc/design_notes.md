@@ -118,8 +118,8 @@ schematic simulations at the typical corner unless a note says otherwise.
 - The radix bench counted the rises of its meter line from time zero. At the fast corner, with clk held
   low in the power-up, p2 is high while the sequencer's lines are still undefined, and meter rose once
   at 4.3 us before the sequence began. Every reading then shifted by one, and the row read c_eff = 0.290
-  without mismatch and 0.271 in mismatch sample 1 (b = 1.88). The rises are now counted from the end of the clock hold, and the five mismatch samples
-  at fast read 0.513 to 0.515.
+  without mismatch and 0.271 in mismatch sample 1 (b = 1.88). The rises are now counted from the end of
+  the clock hold, and the five mismatch samples at fast read 0.513 to 0.515.
 - The comparator bench had its own `.temp 27`, so its slow and fast runs were at 27 C, and it parked the
   bus through an ideal switch and fed copier A through ideal buffers of the bias lines. The temperature
   line is gone, the bus is parked on x through an NMOS switch in p1 as sbpark does in the macro, and
