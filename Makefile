@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim table sources test logic signoff demo clean
+.PHONY: all cosim table sources test logic scripts layout signoff cost crossings demo clean
 
 all: cosim
 
@@ -23,16 +23,58 @@ cosim:
 logic:
 	sh tests/logic/run.sh $(BUILD)/logic
 
-signoff: cosim
+# GDS of the staircase and the accumulator from their Magic scripts
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout:
+	mkdir -p $(BUILD)/layout
+	for block in staircase accumulator; do \
+	  rm -f $(BUILD)/layout/$$block.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null > $(BUILD)/layout/$$block.log 2>&1; \
+	  test -s $(BUILD)/layout/$$block.gds || { cat $(BUILD)/layout/$$block.log; exit 1; }; \
+	done
+
+# Tests of the project's own measurement scripts
+scripts:
+	$(PYTHON) -m unittest tests/cost/test_cost_table.py
+
+# Every configuration in signoff/ whole, then the open list and the cost of the runs
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: cosim layout
 	mkdir -p $(BUILD)
-	signoff run signoff/ratrim.toml | tee $(BUILD)/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee $(BUILD)/signoff_$$name.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	  grep -q '^SIGNOFF \(FAIL\|ERROR\)' $(BUILD)/signoff_$$name.log && status=1; \
+	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
-	grep -q '^SIGNOFF FAIL' $(BUILD)/signoff.log && exit 1; \
-	grep -q '^SIGNOFF ERROR' $(BUILD)/signoff.log && exit 1; \
+	echo; echo "Cost of the runs (scripts/cost_table.py):"; \
+	$(PYTHON) scripts/cost_table.py $(BUILD)/signoff > $(BUILD)/cost.md || status=1; \
+	cat $(BUILD)/cost.md; \
 	exit $$status
 
-test: cosim logic signoff
+# Block benches once at the crossings of the ranges, outside CI
+CROSSINGS := slow_hot_bcs fast_cold_wcs fast_hot_wcs
+CROSSING_BENCHES := stability comparator radix swdrv clockgen bias
+
+crossings: cosim
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim tests/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out $(BUILD)/crossings/$$bench-$$corner || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# Cost table of the last signoff run
+cost:
+	$(PYTHON) scripts/cost_table.py $(BUILD)/signoff
+
+test: cosim logic scripts layout signoff
 
 demo: cosim
 	signoff sim signoff/ratrim.toml angle --corner tt --at theta_deg=44.0

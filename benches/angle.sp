@@ -29,9 +29,8 @@ Btheta theta 0 V = theta_deg
 .tran 100n 660u 0 50n uic
 .control
 set num_threads=1
-* trtol stays at 1, as ngspice sets it for the XSPICE devices. At 7, three of the eight typical runs
-* stopped with 'Timestep too small' about 100 ns into a read phase.
-set xtrtol=1
+* ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
+set xtrtol=7
 run
 
 * ANGLE CODE AT THE END OF THE CONVERSION

@@ -4,8 +4,7 @@ ratrim bias: source, cascode and start-current figures
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vsup=3.3 vlog=1.2
-.temp 27
+.param vdd=3.3 vdig=1.2
 
 .options method=gear reltol=1e-4
 .include ../cells/bias.spice
@@ -20,7 +19,7 @@ XNC io vbnc md 0 sg13_hv_nmos w=4u l=1u ng=4
 XNM md io 0 0 sg13_hv_nmos w=0.5u l=5u
 
 * SUPPLIES AND LOADS
-vdda vdda 0 {vsup}
+vdda vdda 0 {vdd}
 iref 0 iref 1u
 vst ist 0 1.0
 iq vddq 0 1.5u $ switch drivers and phase outputs on average

@@ -4,8 +4,7 @@ ratrim clockgen: non-overlap gaps, clkd placement and phase edges
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vsup=3.3 vlog=1.2
-.temp 27
+.param vdd=3.3 vdig=1.2
 
 .options method=gear reltol=1e-4
 .include ../cells/clockgen.spice
@@ -30,14 +29,14 @@ cw4 p2b 0 0.3p
 cl clkd 0 50f
 
 * SUPPLIES AND CLOCK
-vdda vdda 0 {vsup}
-vddd vddd 0 {vlog}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
 vs vs 0 1.4
-vclk clks 0 pulse(0 {vlog} 1u 2n 2n 2.498u 5u) $ rises at 1, 6 and 11 us
+vclk clks 0 pulse(0 {vdig} 1u 2n 2n 2.498u 5u) $ rises at 1, 6 and 11 us
 rclk clks clk 2k
 
 * START STATE WITH CLK LOW
-.nodeset v(xcg.clkh)=0 v(xcg.clkhb)={vsup} v(p1)=0 v(p2)={vsup} v(p1b)={vsup} v(p2b)=0
+.nodeset v(xcg.clkh)=0 v(xcg.clkhb)={vdd} v(p1)=0 v(p2)={vdd} v(p1b)={vdd} v(p2b)=0
 
 .control
 set num_threads=1
@@ -106,6 +105,11 @@ let ia_ua = -(ia_avg + iq_avg) * 1e6
 let id_ua = -id_avg * 1e6
 let iq_ua = iq_avg * 1e6
 print vq_min vq_max ia_ua id_ua iq_ua
-echo "CLOCKGEN gap_p2_p1_ns=$&gap_p2_p1_ns gap_p1_p2_ns=$&gap_p1_p2_ns gap_ns=$&gap_ns clkd_after_p2_ns=$&clkd_after_p2_ns clkd_before_p1_ns=$&clkd_before_p1_ns edge_max_ns=$&edge_max_ns"
+echo "gap_p2_p1_ns = $&gap_p2_p1_ns"
+echo "gap_p1_p2_ns = $&gap_p1_p2_ns"
+echo "gap_ns = $&gap_ns"
+echo "clkd_after_p2_ns = $&clkd_after_p2_ns"
+echo "clkd_before_p1_ns = $&clkd_before_p1_ns"
+echo "edge_max_ns = $&edge_max_ns"
 .endc
 .end

@@ -1,13 +1,13 @@
 * SUPPLIES AND REFERENCE
 * The run starts from discharged nodes and ramps the supplies, because the operating point of the
 * switched circuit does not converge.
-Vdda vdda_src 0 pwl(0 0 1u {vdd})
+Vdda vdda_src 0 pwl(0 0 3u {vdd})
 * The deck defines the square wave on node square. Benches without supply steps hold it at 0,
 * because its edges would cut the time step every 0.5 us for nothing.
 Bripple vdda_rip vdda_src V = ripple_amp*v(ripple_on)*v(square)
 Rdda vdda_rip vdda 0.1
 Bripple_on ripple_on 0 V = v(ripple_o)/vdig
-Vddd vddd 0 pwl(0 0 1u {vdig})
+Vddd vddd 0 pwl(0 0 3u {vdig})
 Iref vdda iref 1u
 
 * CLOCK AND POWER-UP STEP LIMIT

@@ -12,9 +12,9 @@
 
 * SUPPLIES, REFERENCE AND CLOCK
 * The run starts from discharged nodes.
-Vdda vdda_src 0 pwl(0 0 1u {vdd})
+Vdda vdda_src 0 pwl(0 0 3u {vdd})
 Rdda vdda_src vdda 0.1
-Vddd vddd 0 pwl(0 0 1u {vdig})
+Vddd vddd 0 pwl(0 0 3u {vdig})
 Iref vdda iref 1u
 .include clock.inc
 
@@ -22,7 +22,7 @@ Iref vdda iref 1u
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
 XCLK clk p1 p1b p2 p2b clkd vdda vddq vddd 0 clockgen
 XST w sbus iref_st split splitb step stepb loadref loadrefb 0 vddq p2 vbp vbpc vbnc vdda 0 staircase
-XACC w sbus step stepb accept acceptb reject bload bloadb 0 ax p2 vbp vbpc vbnc vdda 0 accumulator
+XACC w sbus step stepb accept acceptb reject bload bloadb 0 ax axb p2 vbp vbpc vbnc vdda 0 accumulator
 XWSB sbus 0 cparasitic c=80f
 XWW w 0 cparasitic c=30f
 
@@ -87,13 +87,44 @@ foreach pass 1 2
 end
 
 * RATIO OF THE STAIRCASE AND GAIN OF THE ACCUMULATOR
-* Differences of the first pass take R0 out; the last reading stands for R0 in the second.
-let d0 = abs(read1_0 - read1_1)
-let d4 = abs(read1_4 - read1_5)
+* Differences of the first pass take R0 out. R0 itself is the last first-pass reading plus the last
+* weight, which is a^7 of the first one (1% of it), so it is added back before the gain is formed.
+let d0 = read1_1 - read1_0
+let d4 = read1_5 - read1_4
 let a_fit = (d4/d0)^0.25
-let b_fit = (read2_1 - read1_1 + read1_7)/read2_0
+let w0_signed = d0/(1 - a_fit)
+let r0_signed = read1_7 + w0_signed*a_fit^7
+
+* Each accepted transfer gives R(k+1) = b (R(k) - w(k)) + offset. A straight line through the seven
+* transfers of the second pass separates the gain b from the offset, which trim and replay cancel.
+let sum_x = 0
+let sum_y = 0
+let sum_xx = 0
+let sum_xy = 0
+foreach k 0 1 2 3 4 5 6
+  let next = $k + 1
+  let x = read2_{$k}
+  let y = read2_{$&next} + r0_signed - read1_{$&next}
+  let sum_x = sum_x + x
+  let sum_y = sum_y + y
+  let sum_xx = sum_xx + x*x
+  let sum_xy = sum_xy + x*y
+end
+let b_fit = (7*sum_xy - sum_x*sum_y)/(7*sum_xx - sum_x*sum_x)
+let transfer_offset_na = (sum_y - b_fit*sum_x)/7*1e9
 let c_eff = a_fit/b_fit
-print a_fit b_fit
+print a_fit b_fit transfer_offset_na
 print c_eff
+
+* TRIM RANGE
+* Eight weights from the first one, against the 0.705 uA of the design.
+let first_weight_ua = abs(w0_signed)*1e6
+let range_ua = first_weight_ua*(1 - a_fit^8)/(1 - a_fit)
+print first_weight_ua range_ua
+
+* COST OF THE RUN
+let time_points = length(time)
+print time_points
+rusage
 .endc
 .end

@@ -7,13 +7,14 @@
 // copier sample once, because a first sample from a discharged gate is slew limited.
 // The first pass rejects every trial, so A reads each weight alone; the second
 // accepts every trial, so A also reads the accumulator's transfer gain.
-module radix_seq (
+module radix_seq #(
+  parameter integer PASS_CYCLES = 18   // cycles of one pass: two of loading, two a trial
+) (
   input  wire [0:0] seq_in,
   output wire [7:0] seq_out
 );
 
   localparam integer START_CYCLE = 4;
-  localparam integer PASS_CYCLES = 18;
 
   wire clkd = seq_in[0];
 

@@ -25,9 +25,8 @@ Vsquare square 0 0
 .tran 100n 1030u 0 50n uic
 .control
 set num_threads=1
-* trtol stays at 1, as ngspice sets it for the XSPICE devices. At 3, two of nine mismatch runs of
-* the residual bench stopped with 'Timestep too small' 140 to 190 ns after a clock edge.
-set xtrtol=1
+* ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
+set xtrtol=7
 run
 
 * READS ON ATB IN THE THIRD P1 OF EACH TEST-BUS SETTING

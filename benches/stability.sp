@@ -13,18 +13,27 @@ Vddd vddd 0 {vdig}
 Iref vdda iref 1u
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
 
-* UNIT COPIER
+* UNIT COPIERS
 * The loop is broken between the storage node g and the memory gate gm: gm is driven, g returns.
+* A and B carry an I/O capacitor, S and G none.
 XU io_u g_u gm_u vddq 0 vbp vbpc vbnc vdda 0 copier
+XCU io_u 0 cap_cmim w=13u l=13u
 LU g_u gm_u 1e9
 CU gm_u inj_u 1
 VU inj_u 0 dc 0 ac 1
+XS io_s g_s gm_s vddq 0 vbp vbpc vbnc vdda 0 copier
+LS g_s gm_s 1e9
+CS gm_s inj_s 1
+VS inj_s 0 dc 0 ac 1
 
 * RATIO PAIR
 * C2 and C3 sample together off a held C1, both loops broken and driven from one source.
 XC1 io_r g_1 g_1 0 vddq vbp vbpc vbnc vdda 0 copier wmem=0.5u lmem=7.5u fmem=1 wsrc=8u fsrc=8
-XC2 io_r g_2 gm_2 vddq 0 vbp vbpc vbnc vdda 0 copier wmem=1.95u lmem=22.5u fmem=13 wsrc=10.4u fsrc=13
-XC3 io_r g_3 gm_3 vddq 0 vbp vbpc vbnc vdda 0 copier wmem=1.8u lmem=22.5u fmem=12 wsrc=9.6u fsrc=12
+XC2 io_r g_2 gm_2 vddq 0 vbp vbpc vbnc vdda 0 copier wmem=1.95u lmem=22.5u fmem=13 wsrc=20.8u lsrc=8u fsrc=13
+XC3 io_r g_3 gm_3 vddq 0 vbp vbpc vbnc vdda 0 copier wmem=1.8u lmem=22.5u fmem=12 wsrc=19.2u lsrc=8u fsrc=12
+XCR io_r 0 cap_cmim w=13u l=13u $ the three I/O capacitors of the staircase
+XCR2 io_r 0 cap_cmim w=13u l=13u
+XCR3 io_r 0 cap_cmim w=13u l=13u
 L2 g_2 gm_2 1e9
 C2 gm_2 inj_r 1
 L3 g_3 gm_3 1e9
@@ -49,6 +58,11 @@ let db_unit = db(t_unit)
 let ph_unit = 180/pi*cph(t_unit)
 meas ac fu_unit when db_unit=0
 meas ac phase_unit find ph_unit at=fu_unit
+let t_bare = -v(g_s)/v(gm_s)
+let db_bare = db(t_bare)
+let ph_bare = 180/pi*cph(t_bare)
+meas ac fu_bare when db_bare=0
+meas ac phase_bare find ph_bare at=fu_bare
 let t_ratio = -v(g_3)/v(gm_3)
 let db_ratio = db(t_ratio)
 let ph_ratio = 180/pi*cph(t_ratio)
@@ -62,16 +76,23 @@ meas ac fu_cmp when db_cmp=0
 meas ac phase_cmp find ph_cmp at=fu_cmp
 
 let pm_unit = 180 + phase_unit
+let pm_bare = 180 + phase_bare
 let pm_cmp = 180 + phase_cmp
 let pm_ratio = 180 + phase_ratio
 let phase_margin_deg = pm_unit
+if pm_bare lt phase_margin_deg
+  let phase_margin_deg = pm_bare
+end
 if pm_ratio lt phase_margin_deg
   let phase_margin_deg = pm_ratio
 end
 if pm_cmp lt phase_margin_deg
   let phase_margin_deg = pm_cmp
 end
-print pm_unit pm_ratio pm_cmp
+print pm_unit pm_bare pm_ratio pm_cmp
 print phase_margin_deg
+
+* COST OF THE RUN
+rusage
 .endc
 .end

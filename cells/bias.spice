@@ -1,12 +1,12 @@
 .subckt bias iref vbp vbpc vbnc iref_st vddq vdda vss
 
 * REFERENCE MIRROR
-XMN1 iref iref vss vss sg13_hv_nmos w=2u l=10u
-XMN2 vbp iref vss vss sg13_hv_nmos w=1.98u l=10u $ 1 % narrow: its drain sits 1.5 V above the diode
-XMN3 vbpc iref vss vss sg13_hv_nmos w=2u l=10u
+XMN1 iref iref vss vss sg13_hv_nmos w=4u l=20u $ large, because the mirror to the staircase reference scales every weight
+XMN2 vbp iref vss vss sg13_hv_nmos w=3.96u l=20u $ 1 % narrow: its drain sits 1.5 V above the diode
+XMN3 vbpc iref vss vss sg13_hv_nmos w=4u l=20u
 
 * SOURCE BIAS
-XMP1 vbp vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=4
+XMP1 vbp vbp vdda vdda sg13_hv_pmos w=8.64u l=8u ng=4 $ 8 % wide against the 4 um sources, as XMP6; four times the first area
 
 * CASCODE BIAS
 XMP2 drain_ref drain_ref vdda vdda sg13_hv_pmos w=2u l=4u ng=2 $ its Vsg holds the J drains 1 V below vdda
@@ -19,7 +19,7 @@ XR1 vbnc memory vss rppd w=0.5u l=312u b=0 $ 0.48 V over the memory Vgs puts the
 XMN4 memory memory vss vss sg13_hv_nmos w=0.5u l=5u
 
 * START CURRENT
-XMP6 start_drain vbp vdda vdda sg13_hv_pmos w=2.85u l=4u ng=3
+XMP6 start_drain vbp vdda vdda sg13_hv_pmos w=6.16u l=8u ng=3
 XMP7 iref_st drain_ref start_drain vdda sg13_hv_pmos w=4u l=1u ng=4 $ gate on drain_ref leaves headroom to vdda-0.8 V
 
 * SWITCH-GATE SUPPLY

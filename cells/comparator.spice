@@ -19,10 +19,14 @@ XMN2 z y vss vss sg13_hv_nmos w=0.5u l=27u $ trips at the precharged y with 0.5 
 XMK2 z vddd vss vdda sg13_hv_pmos w=0.5u l=0.45u
 
 * LATCH
-XMP3 up z vddd vddd sg13_hv_pmos w=0.5u l=0.45u
-XMP4 hold p2b up vddd sg13_hv_pmos w=0.3u l=0.45u
-XMN4 hold p2 down vss sg13_hv_nmos w=0.3u l=0.45u
-XMN3 down z vss vss sg13_hv_nmos w=0.5u l=0.45u
+* z is buffered before the pass gate, so the latch takes no charge from the second stage, and a weak
+* inverter from cmp holds the latch node outside p2, so no node of the latch floats.
+XMP3 zb z vddd vddd sg13_hv_pmos w=0.5u l=0.45u
+XMN3 zb z vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMN4 hold p2 zb vss sg13_hv_nmos w=0.3u l=0.45u
+XMP4 hold p2b zb vddd sg13_hv_pmos w=0.3u l=0.45u
+XMP6 hold cmp vddd vddd sg13_hv_pmos w=0.3u l=20u $ keeper, weak, because the pass gate from zb is itself weak at 1.08 V and -40 C
+XMN6 hold cmp vss vss sg13_hv_nmos w=0.3u l=20u
 
 * OUTPUT
 XMP5 cmp hold vddd vddd sg13_hv_pmos w=2u l=0.45u

@@ -6,7 +6,7 @@ XCLK clk p1 p1b p2 p2b clkd vdda vddq vddd vss clockgen
 
 * CONVERTER
 XST w sbus iref_st split splitb step stepb loadref loadrefb loadsb loadsbb p2 vbp vbpc vbnc vdda vss staircase
-XACC w sbus step stepb accept acceptb reject bload bloadb bout ax p2 vbp vbpc vbnc vdda vss accumulator
+XACC w sbus step stepb accept acceptb reject bload bloadb bout ax axb p2 vbp vbpc vbnc vdda vss accumulator
 XCMP x x y rdb rd p2 p2b cmp vbp vbpc vdda vddq vddd vss comparator
 
 * SENSOR INTERFACES
@@ -45,6 +45,9 @@ XD_gsb_2 en_gsb1_2 en_gsb2_2 p1 p2 p1b p2b gsb_2 gsb_2b vddq vss swdrv2
 * WIRE LOAD ESTIMATES
 XWSB sbus vss cparasitic c=80f $ bus across both sensor interfaces, the accumulator and the staircase
 XWX x vss cparasitic c=20f
+XWVBP vbp vss cparasitic c=30f $ bias lines against the opposite rail, as routed beside other wires
+XWVBPC vbpc vss cparasitic c=30f
+XWVBNC vbnc vdda cparasitic c=30f
 XWW w vss cparasitic c=30f
 XWP1 p1 vss cparasitic c=300f $ phase lines reach every driver and the parks
 XWP2 p2 vss cparasitic c=300f

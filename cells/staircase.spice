@@ -2,8 +2,14 @@
 
 * COPIERS
 XC1 c1 g1 g1 loadsb loadsbb vbp vbpc vbnc vdda vss copier wmem=0.5u lmem=7.5u fmem=1 wsrc=8u fsrc=8 $ J = 2 uA at the unit copier's current density
-XC2 c2 g2 g2 split splitb vbp vbpc vbnc vdda vss copier wmem=1.95u lmem=22.5u fmem=13 wsrc=10.4u fsrc=13 $ 13 fingers against 12 in C3 set a = 0.52
-XC3 w g3 g3 split splitb vbp vbpc vbnc vdda vss copier wmem=1.8u lmem=22.5u fmem=12 wsrc=9.6u fsrc=12
+XC2 c2 g2 g2 split splitb vbp vbpc vbnc vdda vss copier wmem=1.95u lmem=22.5u fmem=13 wsrc=20.8u lsrc=8u fsrc=13 $ 13 fingers against 12 in C3 set a = 0.52
+XC3 w g3 g3 split splitb vbp vbpc vbnc vdda vss copier wmem=1.8u lmem=22.5u fmem=12 wsrc=19.2u lsrc=8u fsrc=12 $ sources at 1.6 by 8 um a finger, because a J mismatch offsets every split
+
+* I/O CAPACITORS
+* They slow the drift of a held I/O node through the non-overlap gaps.
+XCIO1 c1 vss cap_cmim w=13u l=13u
+XCIO2 c2 vss cap_cmim w=13u l=13u
+XCIO3 w vss cap_cmim w=13u l=13u
 
 * EXTRA GATE SWITCHES OF C1
 XMG1 c1 step g1 vss sg13_hv_nmos w=0.6u l=0.45u

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases through it by reading and arithmetic, with no
 simulation, and reported only faults that they could show. The plan was fixed after each review, and no
-limit was eased. A second review of the plan added cases S1 to S3. The table keeps each finding, its
-severity, the fix, and the test or run that covers it. Where the covering run does not exist yet, the
-item is listed in signoff/pending.
+limit was eased. A second review of the plan added cases S1 to S3, and a review of the first whole circuit (its
+benches rerun on clean clones, and its netlists and FSM read against the specification) added B1 to
+B10. The table keeps each finding, its severity, the fix, and the test or run that covers it. Where the
+covering run does not exist yet or its row is not met, the item is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -102,9 +103,8 @@ item is listed in signoff/pending.
      - can eat the angle limit
      - Budget the accumulator loss per accepted bit at 0.3% at most, and run angles near 45 degrees with
        offsets of 0 and 0.60 uA both ways round.
-     - project rows angle_error_offset_on_sine and angle_error_offset_on_cosine. The radix bench reads
-       b = 1.006 to 1.010 over the corners, outside the 0.3% budget, which stays listed in
-       signoff/pending
+     - project rows accumulator_gain on the radix bench (b within 0.3% of one at every corner with five
+       mismatch samples), angle_error_offset_on_sine and angle_error_offset_on_cosine (see B5)
    * - S3
      - No transistor run covers the octant from 45 to 90 degrees, so a decoding error common to the FSM
        and the model would pass every angle row.
@@ -112,3 +112,70 @@ item is listed in signoff/pending.
      - Add an angle such as 62 degrees to the typical angle runs.
      - angle_error_typ, whose nine typical angles include 62 degrees, and the logic bench at 50 and 62
        degrees
+   * - B1
+     - The residual and supply benches stopped with 'Timestep too small' at the slow corner, and
+       others stopped at tt, 100 to 360 ns after a clock edge.
+     - blocks residual_offset and supply_step
+     - The comparator latch and the switch drivers hold every node (no node floats on its charge),
+       the supplies ramp over 3 us, and every whole-circuit bench runs at trtol 7. The cause of the
+       remaining stops is not found, and they are listed.
+     - residual_offset and supply_step at every corner and sample in CI
+   * - B2
+     - With every row whole, CI needs about 370 CPU minutes, which a 2-core machine cannot give in
+       120 minutes. 70 to 77% of the time points lie within 20 ns of a clk edge.
+     - blocks CI on a smaller machine
+     - trtol 7 instead of 1 (about 450 points a cycle instead of 780). Fewer edge events and an idle
+       analog clock are not done yet.
+     - cost table from the CI run's logs (scripts/cost_table.py), simulation-cost in signoff/pending
+   * - B3
+     - The radix bench counted a power-up rise of its meter line at fast, so every reading shifted.
+     - false failure of radix
+     - Rises are counted after the clock hold.
+     - radix at every corner with five samples
+   * - B4
+     - Without mismatch channel 2 read 10.9 nA (tt) and 12.4 nA (fast) against 3.7 and 7.8 nA on
+       channel 1. The store of the replayed residual into S has no counterpart in the trim.
+     - eats residual_offset margin
+     - Both channels now read a residual of the same sign, so a common error of the store and the
+       read adds to the quantisation residual of one channel and subtracts from the other's. The
+       cause of that common part is not found yet.
+     - residual_offset at every corner and sample
+   * - B5
+     - b read 1.007 to 1.010, and the unequal-offset rows used codes one or two accepted bits apart.
+     - eats the angle margin when the codes differ
+     - b was a measuring error (the last weight was left out of R0). Gain and transfer offset are now
+       fitted apart, and b is 0.9995 to 1.0002. The review rows use offsets of 0.05 and 0.405 uA
+       both ways round, whose codes accept 4 and 1 bits. Five bits apart needs the larger offset
+       within about 5 nA below the first weight (0.41 uA already crossed it), and with b within 0.05%
+       of one three bits give at most 0.15% of gain difference.
+     - accumulator_gain, angle_error_offset_on_sine, angle_error_offset_on_cosine
+   * - B6
+     - Copier A's I/O node was open in the second p2 of a bit and fell to 0.5 V.
+     - eats settling margin at slow
+     - A is parked on DL2 whenever it neither samples, nor feeds B, nor drives the bus.
+     - radix and residual_offset at slow
+   * - B7
+     - clkd leads p1 by 6.7 to 9.2 ns and a switch driver takes a line that falls after p1 rose as
+       high for the whole phase.
+     - can corrupt any sample on silicon
+     - The swdrv bench measures the latest safe fall after p1 (1.3 to 2.6 ns), and doc/timing.md
+       gives the line budget (7.4 ns at slow) that the flow of the FSM must meet.
+     - swdrv bench (not a row), flow setup slack (pending with the flow)
+   * - B8
+     - vbp had 4.3 pF to VDDA and almost none to VSS, and a routed bias line would lag each supply
+       step.
+     - blocks supply_step once drawn
+     - vbp, vbpc and vbnc carry 30 fF of wire load to the opposite rail in the schematic.
+     - supply_step at every corner
+   * - B9
+     - S and G parked at the uncorrected pin current dumped 16 to 67 fC of their I/O capacitors onto
+       x in a read.
+     - spoils DNL
+     - S and G have no I/O capacitor, since they are never left open.
+     - project row comparator_parked_read (comparator bench, S parked at plus and minus 1.8 uA)
+   * - B10
+     - A J mismatch between C2 and C3 scales every weight, leaving a trim range of only 3 sigma.
+     - eats trim range under mismatch
+     - The sources of C2 and C3 and the reference mirror of the bias have four times their area. The
+       radix bench prints the first weight and the range of eight weights.
+     - radix bench first_weight_ua and range_ua, residual_offset with mismatch at slow

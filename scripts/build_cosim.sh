@@ -23,3 +23,9 @@ compile -DTESTER_SUPPLY -s ratrim_bench_cosim -o "$build/ratrim_bench_supply.vvp
 
 # RADIX BENCH SEQUENCER
 iverilog -g2012 -Wall -s radix_seq -o "$build/radix_seq.vvp" "$root/benches/radix_seq.v"
+
+# BLOCK BENCH SEQUENCERS
+iverilog -g2012 -Wall -s staircase_seq -o "$build/staircase_seq.vvp" "$root/benches/staircase_seq.v"
+# The accumulator bench runs the radix sequence with passes of four trials.
+iverilog -g2012 -Wall -s radix_seq -Pradix_seq.PASS_CYCLES=10 -o "$build/accumulator_seq.vvp" \
+  "$root/benches/radix_seq.v"

@@ -1,0 +1,313 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# DEVICES
+# C2 takes the odd places of the two 27-finger stacks and C3 the even ones, with a dummy at
+# each end.
+set multi_finger {guard 0 conn_gates 1 viagate 0}
+device source_array sg13_hv_pmos {w 1.6 l 8 m 27 guard 0}
+device memory_array sg13_hv_nmos {w 0.15 l 22.5 m 27 guard 0 polycov 90 viagate 90}
+device cascode_c2 sg13_hv_pmos [concat {w 1.6 l 1 nf 13} $multi_finger]
+device cascode_c3 sg13_hv_pmos [concat {w 1.6 l 1 nf 12} $multi_finger]
+device source_c1 sg13_hv_pmos [concat {w 1 l 4 nf 8} $multi_finger]
+device cascode_c1 sg13_hv_pmos [concat {w 1 l 1 nf 8} $multi_finger]
+device source_load sg13_hv_pmos [concat {w 1 l 4 nf 12} $multi_finger]
+device cascode_load sg13_hv_pmos [concat {w 1 l 1 nf 12} $multi_finger]
+device nmos_cascode sg13_hv_nmos {w 4 l 1 guard 0}
+device memory_c1 sg13_hv_nmos {w 0.5 l 7.5 guard 0}
+device memory_load sg13_hv_nmos {w 0.5 l 5 guard 0}
+device switch sg13_hv_nmos {w 1 l 0.45 guard 0}
+device gate_switch sg13_hv_nmos {w 0.6 l 0.45 guard 0}
+device gate_dummy sg13_hv_nmos {w 0.3 l 0.45 guard 0 gate_to_polycont 0.32}
+device cap_store cap_cmim {w 36.5 l 36.5}
+device cap_io cap_cmim {w 13 l 13}
+
+cellname create staircase
+load staircase
+box values 0 0 0 0
+
+# FLOORPLAN
+# C1 and DL1 in the left column, C2 and C3 in the right one
+set width 176.0
+set x_middle 113.0
+set y_vbp 120.0
+set y_rail [expr {$y_vbp + 6.5}]
+set y_cascode [expr {$y_vbp - 8.0}]
+set y_vbpc [expr {$y_vbp - 10.7}]
+set y_nmos_cascode [expr {$y_vbp - 17.0}]
+set y_vbnc [expr {$y_nmos_cascode - 4.1}]
+set y_memory [expr {$y_nmos_cascode - 24.9}]
+set y_vss [expr {$y_memory - 12.8}]
+set y_switch [expr {$y_memory - 23.0}]
+set y_cap_top [expr {$y_memory - 34.5}]
+set y_tab [expr {$y_cap_top + 2.2}]
+set y_floor 5.0
+
+set tracks {sbus iref_st dl c1 c2 w g1 g2 g3}
+set controls {step stepb loadref loadrefb split splitb loadsb loadsbb p2}
+foreach net $tracks i [lsearch -all $tracks *] {
+    set y($net) [expr {$y_memory - 14.5 - 0.8 * $i}]
+}
+foreach net $controls i [lsearch -all $controls *] {
+    set y($net) [expr {$y_memory - 25.0 - 0.8 * $i}]
+}
+set y(vbp) $y_vbp
+set y(vbpc) $y_vbpc
+set y(vbnc) $y_vbnc
+set y(vdda) $y_rail
+set y(vss) $y_floor
+foreach net {vbp vbpc vbnc} {
+    horizontal m4 $y($net) 1.0 [expr {$width - 1.0}]
+}
+
+# SUPPLIES AND SHIELDS
+supplies $width $y_rail $y_vbp $y_vbpc $y_vbnc $y_vss $y_floor
+
+# C2 AND C3 ARRAYS
+place source_array source_array $x_middle $y_vbp 270
+place memory_array memory_array $x_middle $y_memory 90
+
+proc unit_role {k} {
+    if {$k == 0 || $k == 26} {return dummy}
+    return [expr {$k % 2 ? "c2" : "c3"}]
+}
+
+# J stack
+set y_s2 [expr {$y_vbp - 5.0}]
+set y_s3 [expr {$y_vbp - 5.8}]
+foreach trunk {vbp s2 s3} {set span($trunk) {}}
+for {set k 0} {$k < 27} {incr k} {
+    lassign [pin source_array D$k] x_drain y_drain
+    lassign [pin source_array S$k] x_source y_source
+    lassign [pin source_array G$k] x_gate
+    via 2 $x_source $y_source 0.6 0.2
+    via 2 $x_gate $y_vbp 0.2 0.3
+    if {[unit_role $k] eq "dummy"} {
+        via 2 $x_drain $y_drain 0.6 0.2
+        rect m3 [expr {$x_gate - 0.15}] [expr {$y_drain - 0.15}] \
+            [expr {$x_drain + 0.3}] [expr {$y_source + 0.15}]
+    } else {
+        set trunk [expr {[unit_role $k] eq "c2" ? "s2" : "s3"}]
+        vertical m2 $x_drain $y_drain [set y_$trunk]
+        via 2 $x_drain [set y_$trunk]
+        lappend span($trunk) $x_drain
+        lappend span(vbp) $x_gate
+    }
+}
+lassign [pin source_array S0] x_first y_top
+lassign [pin source_array S26] x_last
+horizontal m3 $y_top $x_first $x_last
+foreach trunk {vbp s2 s3} y_trunk [list $y_vbp $y_s2 $y_s3] {
+    horizontal m3 $y_trunk [tcl::mathfunc::min {*}$span($trunk)] [tcl::mathfunc::max {*}$span($trunk)]
+}
+foreach x [list [expr {$x_middle - 28.0}] $x_middle [expr {$x_middle + 28.0}]] {
+    vertical m3 $x $y_top $y_rail
+    via 3 $x $y_rail
+    via 3 $x $y_vbp
+}
+
+# Memory stack
+set y_d2 [expr {$y_memory + 12.2}]
+set y_d3 [expr {$y_memory + 13.2}]
+set y_g2 [expr {$y_memory + 2.0}]
+set y_g3 [expr {$y_memory - 2.0}]
+foreach trunk {d2 d3 g2 g3} {set span($trunk) {}}
+for {set k 0} {$k < 27} {incr k} {
+    lassign [pin memory_array D$k] x_drain y_drain
+    lassign [pin memory_array S$k] x_source y_source
+    lassign [pin memory_array G$k] x_gate
+    rect m1 [expr {$x_drain - 0.105}] $y_drain [expr {$x_drain + 0.105}] [expr {$y_drain + 0.45}]
+    rect m1 [expr {$x_source - 0.105}] $y_source [expr {$x_source + 0.105}] [expr {$y_source - 0.45}]
+    vertical m2 $x_source $y_source [expr {$y_vss + 0.4}] 0.2
+    via 2 $x_source [expr {$y_vss + 0.4}] 0.2 0.3
+    if {[unit_role $k] eq "dummy"} {
+        vertical m2 $x_drain $y_drain [expr {$y_drain + 0.5}] 0.2
+        via 2 $x_drain [expr {$y_drain + 0.4}] 0.2 0.3
+        via 2 $x_gate $y_memory 0.2 0.3
+        rect m3 [expr {$x_drain - 0.15}] [expr {$y_source - 0.75}] \
+            [expr {$x_gate + 0.1}] [expr {$y_drain + 0.55}]
+    } else {
+        set role [unit_role $k]
+        set trunk [expr {$role eq "c2" ? "d2" : "d3"}]
+        set gate [expr {$role eq "c2" ? "g2" : "g3"}]
+        vertical m2 $x_drain $y_drain [set y_$trunk] 0.2
+        via 2 $x_drain [set y_$trunk] 0.2 0.3
+        via 2 $x_gate [set y_$gate] 0.2 0.3
+        lappend span($trunk) $x_drain
+        lappend span($gate) $x_gate
+    }
+}
+foreach trunk {d2 d3 g2 g3} {
+    horizontal m3 [set y_$trunk] \
+        [tcl::mathfunc::min {*}$span($trunk)] [tcl::mathfunc::max {*}$span($trunk)]
+}
+
+# CASCODES OF C2 AND C3
+place cascode_c2 cascode_c2 [expr {$x_middle - 11.0}] $y_cascode
+place cascode_c3 cascode_c3 [expr {$x_middle + 11.0}] $y_cascode
+fingers cascode_c2 13 1.6 1
+fingers cascode_c3 12 1.6 1
+place nmos_cascode_c2 nmos_cascode [expr {$x_middle - 9.0}] $y_nmos_cascode
+place nmos_cascode_c3 nmos_cascode [expr {$x_middle + 5.0}] $y_nmos_cascode
+
+# s2 crosses the s3 trunk in M4
+set x_s3 [expr {$x_middle + 12.0}]
+via 2 $x_s3 $strap(cascode_c3,up)
+vertical m3 $x_s3 $strap(cascode_c3,up) $y_s3
+set x_s2 [expr {$x_middle - 13.0}]
+stack $x_s2 $strap(cascode_c2,up) 2 4
+vertical m4 $x_s2 $strap(cascode_c2,up) $y_s2
+via 3 $x_s2 $y_s2
+
+# NMOS cascode sources to d2 and d3
+lassign [pin nmos_cascode_c3 S] x_source y_source
+via 2 $x_source [expr {$y_source - 1.6}] 0.2 0.3
+vertical m3 $x_source [expr {$y_source - 1.6}] $y_d3
+lassign [pin nmos_cascode_c2 S] x_source y_source
+set y_jump [expr {$y_memory + 14.0}]
+via 2 $x_source [expr {$y_source - 1.6}] 0.2 0.3
+vertical m3 $x_source [expr {$y_source - 1.6}] $y_jump
+via 3 $x_source $y_jump
+vertical m4 $x_source $y_jump $y_d2
+via 3 $x_source $y_d2
+
+# C1 AND DL1
+place source_load source_load 29.0 [expr {$y_vbp + 3.0}]
+place source_c1 source_c1 37.0 [expr {$y_vbp - 3.0}]
+place cascode_c1 cascode_c1 47.0 $y_cascode
+place cascode_load cascode_load 10.0 $y_cascode
+fingers source_load 12 1 1
+fingers source_c1 8 1 1
+fingers cascode_c1 8 1 1
+fingers cascode_load 12 1 1
+place nmos_cascode_c1 nmos_cascode 44.0 $y_nmos_cascode
+place nmos_cascode_load nmos_cascode 10.0 $y_nmos_cascode
+place memory_c1 memory_c1 25.0 [expr {$y_memory + 6.9}]
+place memory_load memory_load 13.38 [expr {$y_memory + 6.9}]
+
+# J sources and drains
+foreach x {9.0 29.0 49.0} {
+    via 2 $x $strap(source_load,up)
+    vertical m3 $x $strap(source_load,up) $y_rail
+    via 3 $x $y_rail
+}
+foreach x {25.0 50.0} {
+    via 2 $x $strap(source_c1,up)
+    vertical m3 $x $strap(source_c1,up) [expr {$y_vbp - 0.9}]
+    via 3 $x [expr {$y_vbp - 0.9}]
+}
+foreach {x from to} {12.0 source_load cascode_load 45.0 source_c1 cascode_c1} {
+    via 2 $x $strap($from,down)
+    vertical m3 $x $strap($from,down) $strap($to,up)
+    via 2 $x $strap($to,up)
+}
+
+# CASCODE LINKS AND BIAS GATES
+foreach {device line} {
+    source_load vbp source_c1 vbp cascode_c1 vbpc cascode_load vbpc cascode_c2 vbpc cascode_c3 vbpc
+} {
+    lassign $strap($device,gate) x_gate y_gate
+    vertical m3 $x_gate $y_gate $y($line)
+    via 3 $x_gate $y($line)
+}
+foreach {pmos nmos} {
+    cascode_c1 nmos_cascode_c1 cascode_load nmos_cascode_load
+    cascode_c2 nmos_cascode_c2 cascode_c3 nmos_cascode_c3
+} {
+    lassign [pin $nmos D] x_drain y_drain
+    via 2 $x_drain $strap($pmos,down)
+    vertical m3 $x_drain $strap($pmos,down) [expr {$y_drain + 1.6}]
+    via 2 $x_drain [expr {$y_drain + 1.6}] 0.2 0.3
+    lassign [pin $nmos G] x_gate y_gate
+    drop [expr {$x_gate - 0.2}] [expr {2 * $y_drain - $y_gate}] $y_vbnc
+}
+
+# Memory drains and sources
+lassign [pin nmos_cascode_c1 S] x_from y_from
+lassign [pin memory_c1 D] x_to y_to
+set y_bend [expr {$y_to + 3.0}]
+via 2 $x_from [expr {$y_from - 1.6}] 0.2 0.3
+vertical m3 $x_from [expr {$y_from - 1.6}] $y_bend
+horizontal m3 $y_bend $x_from $x_to
+vertical m3 $x_to $y_bend $y_to
+via 2 $x_to $y_to 0.2 0.3
+lassign [pin nmos_cascode_load S] x_from y_from
+lassign [pin memory_load D] x_to y_to
+via 2 $x_from [expr {$y_from - 1.6}] 0.2 0.3
+vertical m3 $x_from [expr {$y_from - 1.6}] $y_to
+via 2 $x_to $y_to 0.2 0.3
+foreach device {memory_c1 memory_load} {
+    foreach terminal {D S} side {-1 1} {
+        lassign [pin $device $terminal] x_pad y_pad
+        rect m2 [expr {$x_pad - 0.1 + ($side < 0 ? -0.3 : 0)}] [expr {$y_pad - 0.175}] \
+            [expr {$x_pad + 0.1 + ($side > 0 ? 0.3 : 0)}] [expr {$y_pad + 0.175}]
+    }
+    lassign [pin $device S] x_source y_source
+    via 2 $x_source $y_source 0.2 0.3
+    vertical m3 $x_source $y_source $y_vss
+}
+
+# RISERS
+# M5 from gates and I/O nodes down to the tracks and capacitors
+lassign [pin memory_c1 G] x_gate y_gate
+lassign [pin memory_c1 D] x_drain y_drain
+set start(g1) [list $x_gate [expr {2 * $y_drain - $y_gate}] 2]
+set y_below [expr {$y_vbpc - 2.5}]
+foreach {net x device} [list c1 50.0 cascode_c1 dl 14.0 cascode_load \
+        c2 [expr {$x_middle - 8.0}] cascode_c2 w [expr {$x_middle + 13.0}] cascode_c3] {
+    via 2 $x $strap($device,down)
+    vertical m3 $x $strap($device,down) $y_below
+    set start($net) [list $x $y_below 3]
+}
+foreach {net x_trunk x_riser} [list g2 [expr {$x_middle - 12.5}] 90.0 \
+        g3 [expr {$x_middle + 11.5}] 150.0] {
+    via 3 $x_trunk [set y_$net]
+    horizontal m4 [set y_$net] $x_trunk $x_riser
+    set start($net) [list $x_riser [set y_$net] 4]
+}
+foreach net {g1 c1 dl c2 w g2 g3} {
+    lassign $start($net) x y_start level
+    stack $x $y_start $level 5
+    set y_end [expr {$net eq "dl" ? $y(dl) : $y_tab}]
+    vertical m5 $x $y_start $y_end 0.4
+    via 4 $x $y($net)
+    lappend reach($net) $x
+    set riser($net) $x
+}
+lassign [pin memory_load G] x_gate y_gate
+stack $riser(dl) $y_gate 2 5
+
+# CAPACITORS
+capacitors {cs1 cap_store 19.5 g1 cio1 cap_io 49.25 c1 cs2 cap_store 79.0 g2
+    cio2 cap_io 108.75 c2 cio3 cap_io 126.75 w cs3 cap_store 156.5 g3}
+
+# SWITCHES
+# A held gate beside a full-width I/O track picked up enough charge to lower the staircase ratio
+# by 2 %.
+switches {
+    14.0 xms_c1 gate_switch c1 loadsb g1   27.5 xmd_c1 gate_dummy g1 loadsbb g1
+    18.0 xmg1 gate_switch c1 step g1       30.0 xmd1 gate_dummy g1 stepb g1
+    22.0 xmg2 gate_switch c1 loadref g1    32.5 xmd2 gate_dummy g1 loadrefb g1
+    87.5 xms_c2 gate_switch c2 split g2    92.5 xmd_c2 gate_dummy g2 splitb g2
+    147.5 xms_c3 gate_switch w split g3    152.5 xmd_c3 gate_dummy g3 splitb g3
+} 40.0 {
+    xms1 switch c1 split c2           xms2 switch c1 split w
+    xms3 switch c2 step c1            xms4 switch iref_st loadref c1
+    xms5 switch c2 loadref dl         xms6 switch w loadref dl
+    xms7 switch iref_st loadrefb dl   xms8 switch sbus loadsb c1
+    xms9 switch c2 loadsb dl          xms10 switch w loadsb dl
+    xms11 switch c1 p2 dl             xms12 switch c2 p2 dl
+    xms13 switch w p2 dl
+}
+
+# PORTS
+set ports {
+    w sbus iref_st split splitb step stepb loadref loadrefb loadsb loadsbb p2 vbp vbpc vbnc vdda vss
+}
+foreach name $ports index [lsearch -all $ports *] {
+    set x [expr {[info exists x_port($name)] ? $x_port($name) : 1.0}]
+    port_label $name m4 $x $y($name) [expr {$index + 1}]
+}
+
+file mkdir build/layout
+gds write build/layout/staircase.gds
+quit -noprompt

@@ -32,62 +32,64 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 ## Results
 
 Every figure names its bench, its corner and the commit of the run, and whether it comes from the
-schematic, an extracted layout or the model. Nothing is drawn yet, so every figure is from the schematic.
-The rows that are not met or not run yet are listed in signoff/pending.
+schematic, an extracted layout or the model. The staircase and the accumulator are drawn, and their
+own rows are judged on the extracted blocks. The whole-circuit benches still simulate them as
+schematics (see signoff/pending). The rows that are not met or not run yet are listed in
+signoff/pending.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each | angle, tt, 3df9ffe | schematic |
-| angle code error at 3 and 133 degrees | at most 1 LSB | 0 LSB at each | angle, slow and fast, 3df9ffe | schematic |
-| angle code error at 44 degrees with offsets of 0 and +0.60 uA, both ways round | at most 1 LSB | 0 LSB at each | angle_review, tt, 3df9ffe | schematic |
-| active supply current during a conversion, both supplies (a) | at most 80 uA | 45.9 uA at 1.5 degrees, 45.8 to 46.2 uA over the nine typical angles | angle, tt, 3df9ffe | schematic |
-| active supply current at 3 and 133 degrees (a) | | 45.7 to 46.0 uA (slow), 47.2 to 47.4 uA (fast) | angle, slow and fast, 3df9ffe | schematic |
-| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000001 and 1_11100100 (tt), 0_11000001 and 1_11101001 (slow), 0_10111010 and 1_11100010 (fast) | angle, 3df9ffe | schematic |
-| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5119 to 0.5130 (tt), 0.5114 to 0.5128 (slow), 0.5133 to 0.5145 (fast) | radix, 3df9ffe | schematic |
-| accumulator transfer gain b in the same runs | within 0.3% of 1 (budget) | 1.0090 to 1.0098 (tt), 1.0095 to 1.0104 (slow), 1.0062 to 1.0073 (fast), not met | radix, 3df9ffe | schematic |
-| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 5.4 and 6.6 nA (tt, sample 3 stopped), 3.1 to 4.6 nA (slow), 10.9 to 12.5 nA (fast) | residual, 69b1765 | schematic |
-| sensor pin voltages during the residual reads | | 1.47 to 1.50 V (channel 1), 1.28 to 1.34 V (channel 2) | residual, all corners, 69b1765 | schematic |
-| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 5.6 nA (tt), 0.001 nA (slow), 0.003 nA (fast) | supply, 69b1765 | schematic |
-| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.1 deg (slow), 88.6 deg (fast) | stability, CI of 8cf58b6 | schematic |
-| non-overlap gap between the phases, clkd before p1 | | 8.8 ns (tt), 8.8 ns (slow), 9.8 ns (fast); clkd 6.7 to 9.2 ns before p1 | clockgen, e8efade | schematic |
-| comparator offset with A's I/O capacitance on x | 2 nA budget | +0.88 nA (tt), +0.98 nA (slow), +0.74 nA (fast) | comparator, 69b1765 | schematic |
-| comparator supply current, both supplies | | 1.50 uA (tt), 1.50 uA (slow), 1.59 uA (fast) | comparator, 69b1765 | schematic |
+| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each, except 1 LSB at 289 degrees | angle, tt, COMMIT | schematic |
+| angle code error at 3 and 133 degrees | at most 1 LSB | 0 LSB at each (tt, fast); both slow runs stop with 'Timestep too small' at 212.9 us, not met | angle, all corners, COMMIT | schematic |
+| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways, with codes 0_01110100 and 1_00000001 (4 and 1 accepted bits) | angle_review, tt, COMMIT | schematic |
+| active supply current during a conversion, both supplies (a) | at most 80 uA | 45.8 uA at 1.5 degrees, 45.8 to 45.9 uA over the nine typical angles, 45.9 to 46.0 uA at fast | angle, tt and fast, COMMIT | schematic |
+| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000010 and 1_11101000 (tt), 0_11000001 and 1_11100110 (fast) | angle, COMMIT | schematic |
+| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5193 to 0.5210 (tt), 0.5189 to 0.5208 (slow), 0.5197 to 0.5212 (fast) | radix, COMMIT | schematic |
+| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 0.9999 to 1.0000 (tt), 1.0001 to 1.0002 (slow), 0.9995 to 0.9998 (fast) | radix, COMMIT | schematic |
+| first weight and trim range of eight weights, five mismatch samples | range at least 0.645 uA | 0.327 to 0.339 uA and 0.677 to 0.703 uA (tt), 0.327 to 0.340 and 0.677 to 0.705 uA (slow), 0.327 to 0.338 and 0.677 to 0.700 uA (fast) | radix, COMMIT | schematic |
+| ratio of successive weights of the staircase, five mismatch samples | 0.505 to 0.545 | 0.5180 to 0.5210 (tt), 0.5179 to 0.5215 (slow), 0.5175 to 0.5200 (fast) | staircase, COMMIT | extracted |
+| effective radix through the accumulator (0.52 over b), five mismatch samples | 0.505 to 0.545 | 0.5206 to 0.5207 (tt), 0.5205 (slow), 0.5209 to 0.5210 (fast) | accumulator, COMMIT | extracted |
+| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 7.9 to 11.2 nA (tt), 2.7 to 8.5 nA (slow), 10.6 to 15.3 nA (fast), not met at fast | residual, COMMIT | schematic |
+| sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.28 to 1.35 V (channel 2) | residual, all corners, COMMIT | schematic |
+| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 0.0005 nA (tt), 7.57 nA (slow), 0.0002 nA (fast), not met at slow | supply, COMMIT | schematic |
+| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.2 deg (tt), 87.1 deg (slow), 88.7 deg (fast) | stability, COMMIT | schematic |
+| comparator offset with A's I/O capacitance on x | 2 nA budget | 0.92 nA (tt), 0.72 nA (slow), 0.99 nA (fast) | comparator, COMMIT | schematic |
+| comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.95 nA (tt), 2.47 nA (slow), 3.42 nA (fast), not met | comparator, COMMIT | schematic |
+| non-overlap gap, clkd before p1 | | 8.8, 8.8 and 9.8 ns; 7.8, 6.7 and 9.2 ns (tt, slow, fast) | clockgen, COMMIT | schematic |
+| area | | staircase 21,709 um2, accumulator 18,273 um2 | staircase and accumulator configurations, COMMIT | layout |
 
 (a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.
 (b) The trim starts from discharged gates, and the read follows a full-scale conversion and a
-zero-field one. At tt, mismatch sample 3 stopped with 'Timestep too small' at 702.9 us, so the row is
-listed in signoff/pending.
+zero-field one.
 
 The slow and fast runs use the slow and fast corners of the locked limits (ss, 3.0 V, -40 C, and ff,
-3.6 V, 125 C). The comparator bench resolves a 3.5 nA input after 0.7 uA of the other sign at every
-corner.
+3.6 V, 125 C). The block benches also ran at three crossings of the ranges (doc/crossings.md), and the
+budget of the FSM lines is in doc/timing.md. The layouts of the two drawn blocks are in
+doc/staircase_layout.png and doc/accumulator_layout.png.
 
 ## Simulation cost
 
-The macro holds 292 MOS devices (analog core 132, clock generator 24, bias 11, 22 switch drivers 122,
-three bus switches). ngspice sets trtol to 1 for decks with XSPICE devices, and the whole-circuit
-benches keep it there, because at 3 and 7 some runs stopped with 'Timestep too small' (see
-doc/design_notes.md). The time points and CPU seconds below come from the run logs of the CI run of
-8cf58b6 on a clean clone on this 8-core machine, where signoff ran up to eight runs at once.
+The macro holds 319 MOS devices (staircase 39, accumulator 29, two sensor interfaces 50, comparator 19, clock generator 24, bias 11, 22
+switch drivers 144, three bus switches), over the 300 that the plan set. The whole-circuit benches run
+at trtol 7 with a maximum step of 50 ns. `make test` ends by printing the table below for its own run,
+made by scripts/cost_table.py from the run logs that signoff leaves in build/signoff. The table here
+is from the CI run of CICOMMIT on a clean clone on this 8-core machine, where signoff ran up to eight
+runs at once.
 
-| bench | cycles | trtol | time points a cycle | CPU seconds a run |
-|---|---|---|---|---|
-| angle | 130 | 1 | about 780 | 610 to 740 |
-| residual | 205 | 1 | about 770 | 1,030 to 1,090 (740 for the run that stopped) |
-| supply | 272 | 1 | about 890 | 1,510 to 1,550 |
-| radix (staircase and accumulator only) | 41 | 7 | | about 50 (hand runs of 3df9ffe) |
-| stability | AC | | | under 1 (wall time, from the run folder's file times) |
+COSTTABLE
 
-CI runs every bench to its end: 17 angle runs, 9 residual runs, 3 supply runs, 15 radix runs, the
-stability bench and the planted fault. The whole `.ci/run` of 8cf58b6 on a clean clone with an empty
-HOME took 66.5 minutes of wall time and 422 CPU minutes (user time), and ended SIGNOFF OPEN with 8 of
-the 16 rows met and every other one listed in signoff/pending.
+CI runs every bench to its end. The whole `.ci/run` of CICOMMIT on a clean clone with an empty HOME took
+CIWALL minutes of wall time and CIUSER CPU minutes (user time), against the 200 CPU minutes that would
+fit a 2-core machine, so simulation-cost stays in signoff/pending.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make test` | builds the Icarus models of the FSM, runs the logic tests, then `signoff run signoff/ratrim.toml` whole, prints signoff/pending, and fails on SIGNOFF FAIL |
+| `make test` | builds the Icarus models and the layouts, runs the logic tests and the tests of the cost script, then `signoff run` whole on every configuration in signoff/, prints signoff/pending and the cost table, and fails on SIGNOFF FAIL |
+| `make layout` | writes the GDS of the staircase and the accumulator from layout/*.tcl with Magic |
+| `make crossings` | runs every block bench once at the three crossings of doc/crossings.md |
+| `make cost` | prints the cost table of the last signoff run |
 | `make demo` | runs one trim and one conversion at tt through `signoff sim` and prints the trim codes and the angle |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
@@ -115,6 +117,7 @@ listed in signoff/pending, which `make test` prints.
 ## Tools
 
 The project needs ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog 13 (its ivlng library serves ngspice's d_cosim), GNU make, Python 3 with numpy, scipy and
-matplotlib, and `signoff`, the sign-off command installed on the machine. `.ci/run` installs the Python
+Verilog 13 (its ivlng library serves ngspice's d_cosim), Magic 8.3 with the kit's device generators,
+GNU make, Python 3 with numpy, scipy and matplotlib, and `signoff`, the sign-off command installed on
+the machine, which runs KLayout and Netgen for DRC and LVS. `.ci/run` installs the Python
 packages and runs `make test`.

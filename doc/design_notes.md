@@ -28,6 +28,17 @@ schematic simulations at the typical corner unless a note says otherwise.
   0.01 um wide), so C2 and C3 run 0.2 uA a finger of w = 0.15 um, l = 22.5 um, 13 and 12 fingers, with
   their PMOS sources in the same ratio. Their sampling voltage is 1.30 V against 1.39 V for the unit copier,
   which leaves the held C1 cascode in saturation.
+- The radix bench with five mismatch samples read first weights of 0.324 to 0.342 uA (about 2% a
+  sigma) and trim ranges down to 0.670 uA at slow, against the 0.645 uA that channel 2 needs there.
+  The weight scale came mostly from the bias mirror that makes the staircase reference, whose devices
+  were 11 to 20 um2, and partly from the sources of C2 and C3, whose mismatch is an offset in every
+  split. The reference mirror (XMN1 to XMN3, XMP1 and XMP6) now has four times its area, and C2 and C3
+  have sources of 1.6 by 8 um a finger. XMP1 and XMP6 are 8 um long against the 4 um sources of the
+  copiers, so they are drawn 8% wide, which keeps J within 0.4% of the first cut (bias bench at tt).
+- S and G lost their 0.25 pF I/O capacitors. They sit on the pin, the bus or the park load in every
+  phase, so nothing drifts, and a read of S parked at the uncorrected pin current no longer dumps
+  16 to 67 fC onto x. The capacitors moved from the copier cell into the staircase and the accumulator,
+  whose copiers are held open through the gaps.
 
 ## Bias, clock generator and switch drivers
 
@@ -39,9 +50,37 @@ schematic simulations at the typical corner unless a note says otherwise.
   the fast corner. A memory replica diode with an rppd above it tracks the memory Vgs and keeps at least
   0.31 V.
 - J came out 1.3% high from channel-length modulation in the NMOS mirror. The mirror is now l = 10 um.
+- The switch driver held sw low only by its charge while the phase was high and the line low. An NMOS
+  from swb now holds it, so the driver is a full latch.
+- vbp, vbpc and vbnc had no wire load in the schematic. Each now carries 30 fF to the opposite rail,
+  as a routed line beside other wires would.
 - Driving the first clock generator's RC delay stages from the phase outputs dipped vddq by 315 mV at
   each edge, so they were driven from vdda copies of the phases. The RC stages are gone since (see
   Simulation).
+- With 30 fF of estimated wire load from vbp, vbpc and vbnc to the opposite rail, the supply bench at
+  slow read 7.57 nA: the trim with steps on VDDA accepted one more weight on channel 1. tt and fast
+  read under 0.001 nA. The drawn staircase and accumulator route the bias lines between lines of their
+  own rail and extract at most 1.7 fF to the other one, so the top-level estimate stands for an
+  unshielded route that the layout does not use, but it is not changed until a rerun shows the row met.
+
+## Accumulator
+
+- The radix bench formed the transfer gain b with R0 taken as the last first-pass reading, which is R0
+  less the last weight, a^7 of the first one (about 1%). b then read 1.006 to 1.010 at every corner,
+  and c_eff came out about 1% low. With the last weight added back b read 0.995 to 0.999, still 0.4%
+  low at fast. A straight line through the seven accepted transfers of the second pass separates the
+  gain from an offset of about 1.2 nA a transfer at fast, which trim and replay cancel, and the gain
+  then reads 0.9996 at fast (radix, fast, no mismatch). The gain is a project row now
+  (accumulator_gain, within 0.3%).
+- Copier A was open in the second p2 of every bit and in a rejected p1, and its I/O node fell to about
+  0.5 V at fast, so the next trial started 0.9 V away. A is now parked on DL2 through three switches in
+  series on stepb, acceptb and axb, which conduct whenever A neither samples, nor feeds B, nor drives
+  the bus.
+- Both channels of the residual bench now read a residual of the same sign (7.9 to 11.2 nA at tt with
+  mismatch), where the first cut read 3 to 6.6 nA. A run at tt without mismatch read 8.3 and 10.1 nA,
+  and the same run without the park of A read 6.5 and 10.0 nA, so the park adds about 2 nA on
+  channel 1 and is not the main part. The common error sits on the quantisation residual, in the same
+  polarity for both channels, and its cause is not found yet.
 
 ## Comparator
 
@@ -54,6 +93,19 @@ schematic simulations at the typical corner unless a note says otherwise.
   stage runs from a 0.5 uA source instead, so it draws no crowbar current in precharge either.
 - A pass-gate latch dumped its charge into the second stage and made the decision depend on the last
   one. A clocked inverter on vddd replaced it.
+- The latch node hold floated outside p2, and the two inner nodes of the clocked inverter floated
+  whenever z crossed a threshold in p1. z now drives a plain inverter, a pass gate in p2 joins it to
+  hold, and a weak inverter from cmp holds hold outside p2. With a keeper 2 and 4 um long, a slow run
+  (mismatch sample 2) stopped with 'Timestep too small' at 869.1 us, 1.6 us into a read phase, where the
+  pass gate, driven from a 1.08 V inverter at -40 C, pulled hold up against the keeper for 0.6 us
+  before the loop flipped. With keepers 20 um long the same run went through.
+- Both slow angle runs stopped at 212.9 us, 397 ns into a read phase of the trim, with the 20 um
+  keepers. In that read the input was small, y rose only to 1.55 V, and z settled near 0.3 V, where
+  XMN2 (0.5 by 27 um) sinks only the 0.5 uA of J2. The inverter after z runs from the 1.08 V VDDD on hv
+  devices whose thresholds are near 0.9 V at -40 C, so at 0.3 V its PMOS is in weak inversion, zb and
+  hold rose by subthreshold current over 0.4 us, and the run stopped as the hold and cmp loop began
+  to flip. The cure is a full swing of z or a latch that regenerates at the end of the read, and it is
+  not built yet.
 
 ## Sequencing and the bus
 
@@ -66,7 +118,7 @@ schematic simulations at the typical corner unless a note says otherwise.
 
 - The operating point of the whole circuit does not converge (gmin and source stepping fail, and the
   transient fallback ends in NaN). Every whole-circuit bench starts from discharged nodes with the
-  supplies ramped over 1 us and the clock held for 10 us. vddq starts charged to vdd. An earlier note
+  supplies ramped over 1 us (3 us since, see below) and the clock held for 10 us. vddq starts charged to vdd. An earlier note
   gave its RC as 2 ms; the filter is 98 kOhm on 20 pF, so it is 2 us.
 - ngspice loads one Icarus engine per process. A second d_cosim instance for the tester crashed, so the
   FSM and the tester are compiled into one vvp and meet through the bench's nodes. The top cell ends at
@@ -112,6 +164,19 @@ schematic simulations at the typical corner unless a note says otherwise.
   every 0.5 us at zero amplitude, about 10% of the time points. Only the supply bench has it now. The
   decks also save only the vectors that they measure; CPU time alone did not change, and neither did
   the slowdown of about 1.6 with seven other runs on the 8 cores.
+- With the latch of the comparator and the switch drivers holding every node (see above), the
+  whole-circuit benches run at trtol 7 again. A profile of the first 60 us of the residual bench at tt
+  at trtol 7 gave about 450 time points a cycle, 160 of them within 20 ns of each clk edge, in two
+  clusters 0 to 4 ns and 11 to 15 ns after it (the phase that falls, then the phase that rises after
+  the gap). A maximum step of 250 ns instead of 50 ns saved only 4% of CPU time there, and 1 us stopped
+  a run, so the 50 ns limit stays.
+- One fF of cshunt on every node took a residual run at tt (mismatch sample 1) through the supply ramp
+  where it had stopped at 0.47 us, but the radix bench then stopped in three of five typical samples,
+  each 8.4 ns after a rising clk edge, where clkd rises. Without cshunt two radix runs stopped at
+  1.13 us, at the end of the 1 us supply ramp. Ramping the supplies over 3 us took both through, and
+  the radix bench then ran all fifteen runs of its three corners. cshunt is not used.
+- rshunt of 1 TOhm also took the radix runs through, but it moved the accumulator gain by 0.25%, so
+  it is not used either.
 
 ## Benches
 
