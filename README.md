@@ -39,24 +39,24 @@ signoff/pending.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each, except 1 LSB at 289 degrees | angle, tt, COMMIT | schematic |
-| angle code error at 3 and 133 degrees | at most 1 LSB | 0 LSB at each (tt, fast); both slow runs stop with 'Timestep too small' at 212.9 us, not met | angle, all corners, COMMIT | schematic |
-| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways, with codes 0_01110100 and 1_00000001 (4 and 1 accepted bits) | angle_review, tt, COMMIT | schematic |
-| active supply current during a conversion, both supplies (a) | at most 80 uA | 45.8 uA at 1.5 degrees, 45.8 to 45.9 uA over the nine typical angles, 45.9 to 46.0 uA at fast | angle, tt and fast, COMMIT | schematic |
-| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000010 and 1_11101000 (tt), 0_11000001 and 1_11100110 (fast) | angle, COMMIT | schematic |
-| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5193 to 0.5210 (tt), 0.5189 to 0.5208 (slow), 0.5197 to 0.5212 (fast) | radix, COMMIT | schematic |
-| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 0.9999 to 1.0000 (tt), 1.0001 to 1.0002 (slow), 0.9995 to 0.9998 (fast) | radix, COMMIT | schematic |
-| first weight and trim range of eight weights, five mismatch samples | range at least 0.645 uA | 0.327 to 0.339 uA and 0.677 to 0.703 uA (tt), 0.327 to 0.340 and 0.677 to 0.705 uA (slow), 0.327 to 0.338 and 0.677 to 0.700 uA (fast) | radix, COMMIT | schematic |
-| ratio of successive weights of the staircase, five mismatch samples | 0.505 to 0.545 | 0.5180 to 0.5210 (tt), 0.5179 to 0.5215 (slow), 0.5175 to 0.5200 (fast) | staircase, COMMIT | extracted |
-| effective radix through the accumulator (0.52 over b), five mismatch samples | 0.505 to 0.545 | 0.5206 to 0.5207 (tt), 0.5205 (slow), 0.5209 to 0.5210 (fast) | accumulator, COMMIT | extracted |
-| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 7.9 to 11.2 nA (tt), 2.7 to 8.5 nA (slow), 10.6 to 15.3 nA (fast), not met at fast | residual, COMMIT | schematic |
-| sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.28 to 1.35 V (channel 2) | residual, all corners, COMMIT | schematic |
-| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 0.0005 nA (tt), 7.57 nA (slow), 0.0002 nA (fast), not met at slow | supply, COMMIT | schematic |
-| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.2 deg (tt), 87.1 deg (slow), 88.7 deg (fast) | stability, COMMIT | schematic |
-| comparator offset with A's I/O capacitance on x | 2 nA budget | 0.92 nA (tt), 0.72 nA (slow), 0.99 nA (fast) | comparator, COMMIT | schematic |
-| comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.95 nA (tt), 2.47 nA (slow), 3.42 nA (fast), not met | comparator, COMMIT | schematic |
-| non-overlap gap, clkd before p1 | | 8.8, 8.8 and 9.8 ns; 7.8, 6.7 and 9.2 ns (tt, slow, fast) | clockgen, COMMIT | schematic |
-| area | | staircase 21,709 um2, accumulator 18,273 um2 | staircase and accumulator configurations, COMMIT | layout |
+| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each, except 1 LSB at 289 degrees | angle, tt, 641364d | schematic |
+| angle code error at 3 and 133 degrees | at most 1 LSB | 0 LSB at each (tt, fast); both slow runs stop with 'Timestep too small' at 212.9 us, not met | angle, all corners, 641364d | schematic |
+| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways, with codes 0_01110100 and 1_00000001 (4 and 1 accepted bits) | angle_review, tt, 641364d | schematic |
+| active supply current during a conversion, both supplies (a) | at most 80 uA | 45.8 uA at 1.5 degrees, 45.8 to 45.9 uA over the nine typical angles, 45.9 to 46.0 uA at fast | angle, tt and fast, 641364d | schematic |
+| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000010 and 1_11101000 (tt), 0_11000001 and 1_11100110 (fast) | angle, 641364d | schematic |
+| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5193 to 0.5210 (tt), 0.5189 to 0.5208 (slow), 0.5197 to 0.5212 (fast) | radix, 641364d | schematic |
+| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 0.9999 to 1.0000 (tt), 1.0001 to 1.0002 (slow), 0.9995 to 0.9998 (fast) | radix, 641364d | schematic |
+| first weight and trim range of eight weights, five mismatch samples | range at least 0.645 uA | 0.327 to 0.339 uA and 0.677 to 0.703 uA (tt), 0.327 to 0.340 and 0.677 to 0.705 uA (slow), 0.327 to 0.338 and 0.677 to 0.700 uA (fast) | radix, 641364d | schematic |
+| ratio of successive weights of the staircase, five mismatch samples | 0.505 to 0.545 | 0.5180 to 0.5210 (tt), 0.5179 to 0.5215 (slow), 0.5175 to 0.5200 (fast) | staircase, 641364d | extracted |
+| effective radix through the accumulator (0.52 over b), five mismatch samples | 0.505 to 0.545 | 0.5206 to 0.5207 (tt), 0.5205 (slow), 0.5209 to 0.5210 (fast) | accumulator, 641364d | extracted |
+| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 7.9 to 11.2 nA (tt), 2.7 to 8.5 nA (slow), 10.6 to 15.3 nA (fast), not met at fast | residual, 641364d | schematic |
+| sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.28 to 1.35 V (channel 2) | residual, all corners, 641364d | schematic |
+| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 0.0005 nA (tt), 7.57 nA (slow), 0.0002 nA (fast), not met at slow | supply, 641364d | schematic |
+| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.2 deg (tt), 87.1 deg (slow), 88.7 deg (fast) | stability, 641364d | schematic |
+| comparator offset with A's I/O capacitance on x | 2 nA budget | 0.92 nA (tt), 0.72 nA (slow), 0.99 nA (fast) | comparator, 641364d | schematic |
+| comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.95 nA (tt), 2.47 nA (slow), 3.42 nA (fast), not met | comparator, 641364d | schematic |
+| non-overlap gap, clkd before p1 | | 8.8, 8.8 and 9.8 ns; 7.8, 6.7 and 9.2 ns (tt, slow, fast) | clockgen, 641364d | schematic |
+| area | | staircase 21,709 um2, accumulator 18,273 um2 | staircase and accumulator configurations, 641364d | layout |
 
 (a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.
 (b) The trim starts from discharged gates, and the read follows a full-scale conversion and a
@@ -69,18 +69,15 @@ doc/staircase_layout.png and doc/accumulator_layout.png.
 
 ## Simulation cost
 
-The macro holds 319 MOS devices (staircase 39, accumulator 29, two sensor interfaces 50, comparator 19, clock generator 24, bias 11, 22
-switch drivers 144, three bus switches), over the 300 that the plan set. The whole-circuit benches run
-at trtol 7 with a maximum step of 50 ns. `make test` ends by printing the table below for its own run,
-made by scripts/cost_table.py from the run logs that signoff leaves in build/signoff. The table here
-is from the CI run of CICOMMIT on a clean clone on this 8-core machine, where signoff ran up to eight
-runs at once.
+The macro holds 319 MOS devices (staircase 39, accumulator 29, two sensor interfaces 50, comparator 19,
+clock generator 24, bias 11, 22 switch drivers 144, three bus switches), over the 300 that the plan
+set. The whole-circuit benches run at trtol 7 with a maximum step of 50 ns, at about 460 time points a
+clock cycle (angle, tt, 641364d), against about 780 at trtol 1 before. `make test` ends by printing a
+table of every bench's runs, devices, cycles, time points a cycle and seconds a run, made by
+scripts/cost_table.py from the run logs that signoff leaves in build/signoff.
 
-COSTTABLE
-
-CI runs every bench to its end. The whole `.ci/run` of CICOMMIT on a clean clone with an empty HOME took
-CIWALL minutes of wall time and CIUSER CPU minutes (user time), against the 200 CPU minutes that would
-fit a 2-core machine, so simulation-cost stays in signoff/pending.
+The sum of CPU time over one CI run is over the 200 minutes that would fit a 2-core machine, so
+simulation-cost stays in signoff/pending.
 
 ## Use
 
