@@ -72,12 +72,28 @@ doc/staircase_layout.png and doc/accumulator_layout.png.
 The macro holds 319 MOS devices (staircase 39, accumulator 29, two sensor interfaces 50, comparator 19,
 clock generator 24, bias 11, 22 switch drivers 144, three bus switches), over the 300 that the plan
 set. The whole-circuit benches run at trtol 7 with a maximum step of 50 ns, at about 460 time points a
-clock cycle (angle, tt, 641364d), against about 780 at trtol 1 before. `make test` ends by printing a
-table of every bench's runs, devices, cycles, time points a cycle and seconds a run, made by
-scripts/cost_table.py from the run logs that signoff leaves in build/signoff.
+clock cycle, against about 780 at trtol 1 before. `make test` ends by printing the table below for its
+own run, made by scripts/cost_table.py from the run logs that signoff leaves in build/signoff. The
+seconds are ngspice's elapsed time of each run, which with one thread a run and one run a core is its
+CPU time. This table is from the CI run of c47cadd on a clean clone with an empty HOME on this 8-core
+machine, where signoff ran up to eight runs at once. The two stopped angle runs are the slow ones.
 
-The sum of CPU time over one CI run is over the 200 minutes that would fit a 2-core machine, so
-simulation-cost stays in signoff/pending.
+| configuration and bench | runs | stopped | MOS devices | clock cycles | time points a cycle | seconds a run | minutes in all |
+|---|---|---|---|---|---|---|---|
+| ratrim angle | 15 | 2 | 319 | 130 | 454 to 467 | 160 to 453 | 99.5 |
+| ratrim angle_review | 2 | 0 | 319 | 130 | 457 | 418 to 424 | 14.0 |
+| ratrim comparator | 3 | 0 | 102 | - | - | 56 to 61 | 2.9 |
+| ratrim radix | 15 | 0 | 152 | 41 | 388 to 393 | 48 to 53 | 12.4 |
+| ratrim residual | 9 | 0 | 319 | 204 | 446 to 473 | 666 to 730 | 105.3 |
+| ratrim stability | 3 | 0 | 60 | - | - | 0.4 to 0.6 | 0.0 |
+| ratrim supply | 3 | 0 | 319 | 272 | 565 to 578 | 946 to 969 | 48.0 |
+| ratrim_accumulator accumulator | 15 | 0 | 218 | 22 | 414 to 422 | 40 to 41 | 10.1 |
+| ratrim_staircase staircase | 15 | 0 | 208 | 15 | 441 to 446 | 26 to 30 | 6.9 |
+| all runs | | | | | | | 299.2 |
+
+The whole `.ci/run` of c47cadd took 45.5 minutes of wall time and 297 CPU minutes (user time). That is
+over the 200 CPU minutes that would fit a 2-core machine in the 120 minutes of CI, so simulation-cost
+stays in signoff/pending.
 
 ## Use
 
