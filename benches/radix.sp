@@ -88,7 +88,7 @@ end
 
 * RATIO OF THE STAIRCASE AND GAIN OF THE ACCUMULATOR
 * Differences of the first pass take R0 out. R0 itself is the last first-pass reading plus the last
-* weight, which is a^7 of the first one (1% of it), so it is added back before the gain is formed.
+* weight, which is a^7 of the first one (1% of it); it enters the transfer offset, not the gain.
 let d0 = read1_1 - read1_0
 let d4 = read1_5 - read1_4
 let a_fit = (d4/d0)^0.25
