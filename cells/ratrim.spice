@@ -45,9 +45,14 @@ XD_gsb_2 en_gsb1_2 en_gsb2_2 p1 p2 p1b p2b gsb_2 gsb_2b vddq vss swdrv2
 * WIRE LOAD ESTIMATES
 XWSB sbus vss cparasitic c=80f $ bus across both sensor interfaces, the accumulator and the staircase
 XWX x vss cparasitic c=20f
-XWVBP vbp vss cparasitic c=30f $ bias lines against the opposite rail, as routed beside other wires
-XWVBPC vbpc vss cparasitic c=30f
-XWVBNC vbnc vdda cparasitic c=30f
+* The bias lines run between wires of their own rail, as in the drawn blocks, so only a few fF of their
+* route reach the opposite rail, where a supply step would kick them.
+XWVBP vbp vdda cparasitic c=30f
+XWVBPX vbp vss cparasitic c=2f
+XWVBPC vbpc vdda cparasitic c=30f
+XWVBPCX vbpc vss cparasitic c=2f
+XWVBNC vbnc vss cparasitic c=30f
+XWVBNCX vbnc vdda cparasitic c=2f
 XWW w vss cparasitic c=30f
 XWP1 p1 vss cparasitic c=300f $ phase lines reach every driver and the parks
 XWP2 p2 vss cparasitic c=300f

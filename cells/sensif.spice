@@ -6,7 +6,7 @@ XG g gg gg gfs gfsb vbp vbpc vbnc vdda vss copier
 
 * EXTRA GATE SWITCH OF S
 XMG1 s sfb gs vss sg13_hv_nmos w=0.6u l=0.45u
-XMD1 gs sfbb gs vss sg13_hv_nmos w=0.3u l=0.45u
+XMD1 gs sfbb gs vss sg13_hv_nmos w=0.45u l=0.45u $ wider than half: with the bus on the far side, most of the switch charge goes to gs
 
 * SENSOR PIN
 XMS1 pin pinsel s vss sg13_hv_nmos w=1u l=0.45u

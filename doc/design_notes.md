@@ -39,6 +39,19 @@ schematic simulations at the typical corner unless a note says otherwise.
   phase, so nothing drifts, and a read of S parked at the uncorrected pin current no longer dumps
   16 to 67 fC onto x. The capacitors moved from the copier cell into the staircase and the accumulator,
   whose copiers are held open through the gaps.
+- The residual of both channels carried a common error of the same sign. A residual run at tt without
+  mismatch with probes on S's bus switch and on x (trim, full-scale and zero-field conversions) showed
+  that trim and replay agree to 5 uV on B's gate and 3 uV on S's pin sample, so the cancellation
+  works. S's gate fell 0.44 mV when the feedback switch (sfb) opened after S stored B's residual, and
+  the held current read 2.8 nA (channel 1) and 3.0 nA (channel 2) above what S had sampled. That store
+  has no counterpart in the trim. With the bus and no I/O capacitor on the far side, most of the
+  switch's channel charge goes to the gate, so the half-size dummy took back too little. A store bench
+  (S, its drivers, B through its bout switch, 80 fF of bus, 20 fF on each line) read a hold error of
+  2.4 to 2.5 nA with the 0.3 um dummy, 0.13 to 0.16 nA with 0.45 um and -0.6 nA with 0.5 um at tt,
+  slow and fast. The dummy of the feedback switch is now 0.45 um, and the residual run at tt read
+  6.0 and 7.8 nA against 8.3 and 10.1 nA. What is left above the quantisation lies in the trial path:
+  in the last reads x saw about 1.7 nA less than B and the trial weight carry (copier A's sample), and
+  the comparator flipped between 0.4 and 0.9 nA into x.
 
 ## Bias, clock generator and switch drivers
 
@@ -60,8 +73,9 @@ schematic simulations at the typical corner unless a note says otherwise.
 - With 30 fF of estimated wire load from vbp, vbpc and vbnc to the opposite rail, the supply bench at
   slow read 7.57 nA: the trim with steps on VDDA accepted one more weight on channel 1. tt and fast
   read under 0.001 nA. The drawn staircase and accumulator route the bias lines between lines of their
-  own rail and extract at most 1.7 fF to the other one, so the top-level estimate stands for an
-  unshielded route that the layout does not use, but it is not changed until a rerun shows the row met.
+  own rail and extract at most 1.7 fF to the other one, so the top-level estimate stood for an
+  unshielded route that the layout does not use. The top-level bias routes are now estimated as
+  shielded too (30 fF to their own rail, 2 fF to the other), and the supply bench at slow reads 3.41 nA.
 
 ## Accumulator
 
@@ -177,6 +191,18 @@ schematic simulations at the typical corner unless a note says otherwise.
   the radix bench then ran all fifteen runs of its three corners. cshunt is not used.
 - rshunt of 1 TOhm also took the radix runs through, but it moved the accumulator gain by 0.25%, so
   it is not used either.
+- One CI run takes more CPU than its budget allows (297 CPU minutes against
+  200, clean-clone CI of c47cadd). Attempts so far: trtol 7 with every node held (422 to 297 minutes,
+  kept), a maximum step of 250 ns (4% less, a stop at 1 us, not kept), and the clock generator below.
+  A profile of 80 us of the angle bench at tt (60 us after the clock hold, 24 clk edges), with each
+  time step charged to the node that moved most in it, gave 165 points an edge within 40 ns of it:
+  57 in the first 4 ns (clk, the input inverter and the level shifter), 36 from 4 to 8 ns (p1n, p1,
+  p2n), 27 from 8 to 12 ns (the phase buffers), 33 from 12 to 16 ns (the rising phase and the switch
+  drivers) and 14 in the slow tails of p1n and p2n. The switch drivers and the analog nodes take few
+  of them, and the clock generator's chain of stages takes most. Pull-ups of 0.5 by 5 um instead
+  of 0.3 by 10 um in the non-overlap latch saved 6.5% of the points and shortened the gap. A level
+  shifter with 1 um pull-ups saved 1%. Neither was kept. A clock generator with fewer stages in series,
+  or an analog clock held while the FSM idles or shifts out, is what is left to try.
 
 ## Benches
 
