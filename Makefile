@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 export PDK := ihp-sg13g2
 
-.PHONY: all cosim table sources test logic scripts layout signoff cost crossings demo clean
+.PHONY: all cosim table sources test logic scripts layout extracted signoff cost crossings demo clean
 
 all: cosim
 
@@ -34,14 +34,21 @@ layout:
 	  test -s $(BUILD)/layout/$$block.gds || { cat $(BUILD)/layout/$$block.log; exit 1; }; \
 	done
 
-# Tests of the project's own measurement scripts
+# Magic's netlists of the drawn blocks, then one device for each set of parallel fingers
+extracted: layout
+	for block in staircase accumulator; do \
+	  signoff extract signoff/ratrim_$$block.toml $$block || exit 1; \
+	done
+	$(PYTHON) scripts/merge_fingers.py staircase accumulator
+
+# Tests of the project's own scripts
 scripts:
-	$(PYTHON) -m unittest tests/cost/test_cost_table.py
+	$(PYTHON) -m unittest tests/cost/test_cost_table.py tests/merge/test_merge_fingers.py
 
 # Every configuration in signoff/ whole, then the open list and the cost of the runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: cosim layout
+signoff: cosim extracted
 	mkdir -p $(BUILD)
 	status=0; \
 	for config in $(CONFIGS); do \
