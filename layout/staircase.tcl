@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 # each end.
 set multi_finger {guard 0 conn_gates 1 viagate 0}
 device source_array sg13_hv_pmos {w 1.6 l 8 m 27 guard 0}
-device memory_array sg13_hv_nmos {w 0.15 l 22.5 m 27 guard 0 polycov 90 viagate 90}
+device memory_unit sg13_hv_nmos {w 0.15 l 22.5 guard 0 polycov 90 viagate 90}
 device cascode_c2 sg13_hv_pmos [concat {w 1.6 l 1 nf 13} $multi_finger]
 device cascode_c3 sg13_hv_pmos [concat {w 1.6 l 1 nf 12} $multi_finger]
 device source_c1 sg13_hv_pmos [concat {w 1 l 4 nf 8} $multi_finger]
@@ -64,7 +64,26 @@ supplies $width $y_rail $y_vbp $y_vbpc $y_vbnc $y_vss $y_floor
 
 # C2 AND C3 ARRAYS
 place source_array source_array $x_middle $y_vbp 270
-place memory_array memory_array $x_middle $y_memory 90
+
+# The memory fingers stand 1.8 um apart with a VSS strip between each two. At the kit's own pitch
+# the gate straps of neighbouring C2 and C3 fingers faced each other over 20 um and coupled g2 to
+# g3 by 205 fF. The fingers are copied flat into one cell, because the thick-oxide marker that
+# Magic writes for each cell of its own left gaps of 65 nm between them.
+set memory_pitch 1.8
+cellname create memory_units
+load memory_units
+box values 0 0 0 0
+for {set k 0} {$k < 27} {incr k} {
+    set offset [expr {($k - 13) * $memory_pitch}]
+    getcell memory_unit child 0 0 parent 0um ${offset}um
+    foreach terminal {D S G} {
+        lassign $pins(memory_unit,$terminal) x_pin y_pin
+        set pins(memory_row,$terminal$k) [list $x_pin [expr {$y_pin + $offset}]]
+    }
+}
+flatten -nolabels memory_row
+load staircase
+place memory_array memory_row $x_middle $y_memory 90
 
 proc unit_role {k} {
     if {$k == 0 || $k == 26} {return dummy}
@@ -140,6 +159,28 @@ foreach trunk {d2 d3 g2 g3} {
     horizontal m3 [set y_$trunk] \
         [tcl::mathfunc::min {*}$span($trunk)] [tcl::mathfunc::max {*}$span($trunk)]
 }
+
+# Finger shields
+# Poly as well as metal, because the gate poly of neighbouring fingers still coupled 0.3 fF
+# a pair through the gap under a metal-only strip.
+set y_shield_top [expr {$y_memory + 11.6}]
+set y_shield_bottom [expr {$y_memory - 11.6}]
+for {set k 0} {$k <= 27} {incr k} {
+    set x [expr {$x_middle + ($k - 13.5) * $memory_pitch}]
+    vertical poly $x [expr {$y_memory - 11.15}] [expr {$y_memory + 11.15}]
+    vertical m1 $x $y_shield_bottom $y_shield_top
+    vertical m2 $x [expr {$y_vss + 0.4}] $y_shield_top
+    for {set y_via [expr {$y_shield_bottom + 0.5}]} {$y_via < $y_shield_top} \
+            {set y_via [expr {$y_via + 4.5}]} {
+        via 1 $x $y_via
+        if {$y_via + 2.25 < $y_memory + 11.0} {
+            rect pc [expr {$x - 0.15}] [expr {$y_via + 2.1}] [expr {$x + 0.15}] [expr {$y_via + 2.4}]
+        }
+    }
+    via 2 $x [expr {$y_vss + 0.4}] 0.2 0.3
+    via 2 $x $y_memory 0.2 0.3
+}
+horizontal m3 $y_memory [expr {$x_middle - 13.5 * $memory_pitch}] [expr {$x_middle + 13.5 * $memory_pitch}]
 
 # CASCODES OF C2 AND C3
 place cascode_c2 cascode_c2 [expr {$x_middle - 11.0}] $y_cascode
@@ -253,13 +294,13 @@ lassign [pin memory_c1 D] x_drain y_drain
 set start(g1) [list $x_gate [expr {2 * $y_drain - $y_gate}] 2]
 set y_below [expr {$y_vbpc - 2.5}]
 foreach {net x device} [list c1 50.0 cascode_c1 dl 14.0 cascode_load \
-        c2 [expr {$x_middle - 8.0}] cascode_c2 w [expr {$x_middle + 13.0}] cascode_c3] {
+        c2 [expr {$x_middle - 8.1}] cascode_c2 w [expr {$x_middle + 13.5}] cascode_c3] {
     via 2 $x $strap($device,down)
     vertical m3 $x $strap($device,down) $y_below
     set start($net) [list $x $y_below 3]
 }
-foreach {net x_trunk x_riser} [list g2 [expr {$x_middle - 12.5}] 90.0 \
-        g3 [expr {$x_middle + 11.5}] 150.0] {
+foreach {net x_trunk x_riser} [list g2 [tcl::mathfunc::min {*}$span(g2)] 85.0 \
+        g3 [tcl::mathfunc::max {*}$span(g3)] 150.0] {
     via 3 $x_trunk [set y_$net]
     horizontal m4 [set y_$net] $x_trunk $x_riser
     set start($net) [list $x_riser [set y_$net] 4]

@@ -60,6 +60,14 @@ class Transistor:
     def is_dummy(self):
         return len({self.drain.lower(), self.gate.lower(), self.source.lower(), self.bulk.lower()}) == 1
 
+    # Magic measures one side of a device whose drain and source are one net and writes it as ad,
+    # and ext2spice then fills as with the whole net's Metal1 area (110 um2 on a memory gate), or with
+    # 0 once another device has taken it. A tied device is drawn symmetric, so both sides take ad.
+    def mend_tied_junction(self):
+        if self.drain.lower() == self.source.lower() and "ad" in self.parameters:
+            self.parameters["as"] = self.parameters["ad"]
+            self.parameters["ps"] = self.parameters.get("pd", "0")
+
     def key(self):
         fixed = tuple(sorted((key, value.lower()) for key, value in self.parameters.items() if key not in SUMMED))
         channel = frozenset((self.drain.lower(), self.source.lower()))
@@ -130,6 +138,7 @@ def merge(text):
             if device.is_dummy():
                 counts["dummies"] += 1
                 continue
+            device.mend_tied_junction()
             key = device.key()
             if key in transistors:
                 transistors[key].absorb(device)

@@ -44,9 +44,16 @@ class MergeFingersTest(unittest.TestCase):
     def test_devices_on_one_net_are_dropped(self):
         self.assertNotIn("X5", self.devices)
         self.assertNotIn("X6", self.devices)
-        self.assertEqual(self.counts["mos_before"], 8)
-        self.assertEqual(self.counts["mos_after"], 4)
+        self.assertEqual(self.counts["mos_before"], 9)
+        self.assertEqual(self.counts["mos_after"], 5)
         self.assertEqual(self.counts["dummies"], 2)
+
+    def test_tied_device_takes_its_measured_side_twice(self):
+        tied = parameters(self.devices["X10"])
+        self.assertEqual(tied["as"], "0.102p")
+        self.assertEqual(tied["ps"], "1.28u")
+        self.assertEqual(tied["ad"], "0.102p")
+        self.assertEqual(self.devices["X10"][1:4], ["out", "bias", "out"])
 
     # CAPACITORS
     def test_parallel_wiring_capacitors_are_summed(self):
@@ -64,7 +71,7 @@ class MergeFingersTest(unittest.TestCase):
         self.assertEqual(self.lines[1], ".subckt pair out in bias vdd vss")
         self.assertEqual(self.lines[-1], ".ends pair")
         names = [line.split()[0] for line in self.lines if line[:1] in "XC"]
-        self.assertEqual(names, ["X0", "X3", "X4", "X7", "X8", "X9", "C0", "C1", "C3"])
+        self.assertEqual(names, ["X0", "X3", "X4", "X7", "X10", "X8", "X9", "C0", "C1", "C3"])
 
 
 if __name__ == "__main__":
