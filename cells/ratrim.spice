@@ -43,6 +43,8 @@ XD_ssb_2 en_ssb1_2 en_ssb2_2 p1 p2 p1b p2b ssb_2 ssb_2b vddq vss swdrv2
 XD_gsb_2 en_gsb1_2 en_gsb2_2 p1 p2 p1b p2b gsb_2 gsb_2b vddq vss swdrv2
 
 * WIRE LOAD ESTIMATES
+* Routes of the top level between the blocks. The staircase and the accumulator bring their own
+* wiring from their extracted layout.
 XWSB sbus vss cparasitic c=80f $ bus across both sensor interfaces, the accumulator and the staircase
 XWX x vss cparasitic c=20f
 * The bias lines run between wires of their own rail, as in the drawn blocks, so only a few fF of their

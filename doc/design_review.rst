@@ -136,9 +136,12 @@ covering run does not exist yet or its row is not met, the item is listed in sig
      - Without mismatch channel 2 read 10.9 nA (tt) and 12.4 nA (fast) against 3.7 and 7.8 nA on
        channel 1. The store of the replayed residual into S has no counterpart in the trim.
      - eats residual_offset margin
-     - Both channels now read a residual of the same sign, so a common error of the store and the
-       read adds to the quantisation residual of one channel and subtracts from the other's. The
-       cause of that common part is not found yet.
+     - Both channels read a residual of the same sign. Probes in a residual run showed that trim and
+       replay agree to a few uV on every held gate, and that the store into S lost 2.8 to 3.0 nA: the
+       half-size dummy of S's feedback switch took back too little charge with the bus on the far
+       side. Its dummy is now 0.45 um (hold error 0.13 to 0.16 nA at every corner in a store bench,
+       residual at tt 6.0 and 7.8 nA against 8.3 and 10.1 nA). The rest of the common part is the
+       trial path: copier A's sample and the comparator's flip point, about 2 nA together.
      - residual_offset at every corner and sample
    * - B5
      - b read 1.007 to 1.010, and the unequal-offset rows used codes one or two accepted bits apart.
@@ -159,13 +162,16 @@ covering run does not exist yet or its row is not met, the item is listed in sig
        high for the whole phase.
      - can corrupt any sample on silicon
      - The swdrv bench measures the latest safe fall after p1 (1.3 to 2.6 ns), and doc/timing.md
-       gives the line budget (7.4 ns at slow) that the flow of the FSM must meet.
+       gives the line budget (6.7 ns at slow) that the flow of the FSM must meet.
      - swdrv bench (not a row), flow setup slack (pending with the flow)
    * - B8
      - vbp had 4.3 pF to VDDA and almost none to VSS, and a routed bias line would lag each supply
        step.
      - blocks supply_step once drawn
-     - vbp, vbpc and vbnc carry 30 fF of wire load to the opposite rail in the schematic.
+     - The drawn blocks route vbp, vbpc and vbnc between wires of their own rail (at most 1.7 fF to
+       the other rail extracted), and the top-level routes are estimated the same way: 30 fF to their
+       own rail and 2 fF to the other. With 30 fF to the opposite rail the supply bench at slow read
+       7.57 nA, and with shielded routes 3.41 nA (schematic blocks) and 0.0001 nA (drawn blocks).
      - supply_step at every corner
    * - B9
      - S and G parked at the uncorrected pin current dumped 16 to 67 fC of their I/O capacitors onto

@@ -128,6 +128,27 @@ schematic simulations at the typical corner unless a note says otherwise.
   line sbpark now joins the idle bus to x in p1, where the comparator's precharge loop holds it at the
   trip point.
 
+## Layout
+
+- Magic extracts one device per finger, so the drawn staircase and accumulator came to 148 and 95
+  devices against 39 and 29 in their schematics, and a radix run took 124 CPU seconds against 52.
+  scripts/merge_fingers.py merges parallel fingers of one model, length and set of nets into one
+  device with the summed width, ng and junction areas, drops dummies with every terminal on one net,
+  and keeps all of Magic's capacitance. A radix run then costs what the schematic did (53 s at tt),
+  and staircase.ratio and accumulator.c_eff agree with the per-finger netlists to 0.002%. A merged
+  device takes one mismatch draw, as the schematic's ng device does.
+- The first staircase extracted 207 fF between g2 and g3. The C2 and C3 memory fingers stood 1.11 um
+  apart, and their 20 um gate straps and gate poly faced each other along the whole finger. The 27
+  fingers now stand 1.8 um apart, copied flat into one cell so that their thick-oxide marker stays one
+  region, with a VSS strip of poly, Metal1 and Metal2 between each two and a VSS Metal3 line between
+  the gate trunks. The common centroid is unchanged, and g2 and g3 couple by 2.0 fF, with about 150 fF
+  more from each gate to VSS.
+- The gate dummies on g2 and g3 extracted source junctions of 110.5 and 102 um2, the Metal1 area of
+  the whole gate net. Magic joins both sides of a device whose drain and source are one net, and
+  ext2spice fills the empty second terminal with the net's total in the terminal's resistance class,
+  which on this kit is Metal1. No drawing avoids it, so the merge gives every such device its measured
+  side on both junctions. The block configurations simulate Magic's own netlist, with these junctions.
+
 ## Simulation
 
 - The operating point of the whole circuit does not converge (gmin and source stepping fail, and the
