@@ -35,7 +35,7 @@ set y_cap_top [expr {$y_vss - 23.5}]
 set y_tab [expr {$y_cap_top + 2.2}]
 set y_floor [expr {$y_cap_top - 36.5 - 2.1}]
 
-set tracks {sbus w park1 park2 dl a b ga gb}
+set tracks {sbus w park1 park2 dl a b}
 set controls {step stepb accept acceptb reject bload bloadb bout ax axb p2}
 foreach net $tracks i [lsearch -all $tracks *] {
     set y($net) [expr {$y_vss - 1.7 - 0.8 * $i}]
@@ -105,6 +105,11 @@ proc copier_column {name x0} {
     lassign [pin memory_$name S] x_source
     vertical m3 $x_source $y_memory $y_vss
 
+    # VSS finger between drain and gate drop
+    if {$name ne "dl"} {
+        vertical m3 [expr {$x_memory - 1.3}] [expr {$y_vss + 0.7}] [expr {$y_memory + 1.0}]
+    }
+
     # I/O riser
     set x_io [expr {$x0 + ($name eq "dl" ? 18.0 : 10.0)}]
     set y_below [expr {$y_vbpc - 2.5}]
@@ -116,7 +121,7 @@ proc copier_column {name x0} {
 }
 
 # RISERS
-# M5 from gates and I/O nodes down to the tracks and capacitors
+# M5 from the I/O nodes down to the tracks and capacitors
 set y_below [expr {$y_vbpc - 2.5}]
 foreach {name io gate x0} [list a a ga 0.0 b b gb $column dl dl "" [expr {2 * $column}]] {
     lassign [copier_column $name $x0] x_io x_gate y_gate_bottom y_gate_top
@@ -129,13 +134,15 @@ foreach {name io gate x0} [list a a ga 0.0 b b gb $column dl dl "" [expr {2 * $c
     }
     vertical m5 $x_io $y_below $y_tab 0.4
     via 4 $x_io $y($io)
-    stack $x_gate $y_gate_bottom 2 5
-    vertical m5 $x_gate $y_gate_bottom $y_tab 0.4
-    via 4 $x_gate $y($gate)
     lappend reach($io) $x_io
-    lappend reach($gate) $x_gate
     set riser($io) $x_io
-    set riser($gate) $x_gate
+    set held($gate) [list $x_gate $y_gate_bottom]
+}
+
+# HELD GATES
+foreach gate {ga gb} {
+    lassign $held($gate) x_gate y_gate_bottom
+    held_gate $x_gate $y_gate_bottom
 }
 
 # CAPACITORS
@@ -143,18 +150,22 @@ capacitors [list cs_a cap_store 37.5 ga cio_a cap_io 7.75 a \
     cs_b cap_store [expr {$column + 37.5}] gb cio_b cap_io [expr {$column + 7.75}] b]
 
 # SWITCHES
-# Coupling from an I/O node onto its own held gate lowers the transfer gain.
+# Each control line stops short of the held gates, so the bus switches of a control sit on the
+# same side of the gate drop as its gate switch.
+gate_group ga [lindex $held(ga) 0] {
+    -2.0 0 xmd_a gate_dummy ga stepb ga       -6.0 0 xms_a gate_switch a step ga
+}
+gate_group gb [lindex $held(gb) 0] {
+    -2.0 0 xmd_b gate_dummy gb acceptb gb     -6.0 0 xms_b gate_switch b accept gb
+    2.0 180 xmd1 gate_dummy gb bloadb gb      6.0 180 xmg1 gate_switch b bload gb
+}
 switches {
-    21.5 xms_a gate_switch a step ga       26.5 xmd_a gate_dummy ga stepb ga
-    82.5 xms_b gate_switch b accept gb     86.5 xmd_b gate_dummy gb acceptb gb
-    78.5 xmg1 gate_switch b bload gb       89.0 xmd1 gate_dummy gb bloadb gb
-} 100.0 {
-    xms1 switch w step a              xms2 switch a step b
-    xms3 switch a accept b            xms4 switch b reject dl
-    xms5 switch b bload sbus          xms6 switch b bout sbus
-    xms7 switch a ax sbus             xms8 switch b p2 dl
-    xms9 switch a stepb park1         xms10 switch park1 acceptb park2
-    xms11 switch park2 axb dl
+    9.5 xms1 switch w step a                12.0 xms2 switch a step b
+    14.5 xms9 switch a stepb park1          72.0 xms3 switch a accept b
+    74.5 xms10 switch park1 acceptb park2   94.5 xms5 switch b bload sbus
+    97.0 xms4 switch b reject dl            99.5 xms6 switch b bout sbus
+    102.0 xms7 switch a ax sbus             104.5 xms8 switch b p2 dl
+    107.0 xms11 switch park2 axb dl
 }
 
 # PORTS

@@ -204,7 +204,7 @@ proc supplies {width y_rail y_vbp y_vbpc y_vbnc y_vss y_floor} {
 
 # CAPACITORS
 # Each plate hangs below the capacitor row with its tab on the riser of its net; VSS shields fill the
-# gaps between plates.
+# gaps between plates. A held gate has no tab, because its TopMetal1 route runs into the plate.
 proc capacitors {plates} {
     global y_cap_top y_floor y_tab riser width
     set extents {}
@@ -214,6 +214,9 @@ proc capacitors {plates} {
         lappend extents [list [expr {$x - $half}] [expr {$x + $half}]]
         rect m5 [expr {$x - $half - 0.6}] [expr {$y_floor - 0.5}] [expr {$x + $half + 0.6}] \
             [expr {$y_cap_top - 2 * $half}]
+        if {![info exists riser($net)]} {
+            continue
+        }
         set x_tab $riser($net)
         rect m6 [expr {$x_tab - 0.82}] [expr {$y_cap_top - 1.0}] \
             [expr {$x_tab + 0.82}] [expr {$y_tab + 0.82}]
@@ -226,34 +229,124 @@ proc capacitors {plates} {
     }
 }
 
-# SWITCHES
-# Gate switches sit beside their riser, every track ends at its last pin, and the I/O stub of a
-# gate switch stands 1.2 um off its gate stub. Bus switches follow in a row from x_start.
-proc switches {gate_switches x_start bus_switches} {
-    global y_switch y reach tracks controls x_port
-    set placed $gate_switches
-    set x $x_start
-    foreach {name cell drain gate source} $bus_switches {
-        lappend placed $x $name $cell $drain $gate $source
-        set x [expr {$x + 2.5}]
+# HELD GATES
+# A held gate runs in TopMetal1 straight into its capacitor plate, over a VSS strip of Metal5 that
+# hides every track and switch line below it. The strip is opened only where the gate drops to its
+# memory device and to its switches.
+proc gate_drop {x y {ring 0} {from 2}} {
+    box values [expr {$x - 0.75}]um [expr {$y - 0.75}]um \
+        [expr {$x + 0.75}]um [expr {$y + 0.75}]um
+    erase m5
+
+    # Rings in the switch row
+    # VSS rings in Metal3 and Metal4 keep the tracks and the control drops off the gate drop. They
+    # hang from the Metal5 strip.
+    if {$ring} {
+        foreach layer {m3 m4} {
+            rect $layer [expr {$x - 1.15}] [expr {$y - 1.15}] [expr {$x + 1.15}] [expr {$y + 1.15}]
+            box values [expr {$x - 0.45}]um [expr {$y - 0.45}]um \
+                [expr {$x + 0.45}]um [expr {$y + 0.45}]um
+            erase $layer
+        }
+        foreach {dx dy} {-0.95 0 0.95 0 0 -0.95 0 0.95} {
+            via 3 [expr {$x + $dx}] [expr {$y + $dy}]
+            via 4 [expr {$x + $dx}] [expr {$y + $dy}]
+        }
     }
+    stack $x $y $from 6
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
+proc held_gate {x y_top {from 2}} {
+    global y_cap_top
+    rect m5 [expr {$x - 8.5}] $y_cap_top [expr {$x + 8.5}] [expr {$y_top + 5.0}]
+    gate_drop $x $y_top 0 $from
+    rect m6 [expr {$x - 0.82}] [expr {$y_cap_top - 1.0}] [expr {$x + 0.82}] [expr {$y_top + 0.82}]
+}
+
+# Gate switches and their dummies in one row about the gate drop. Members are listed from the drop
+# outwards as offset, orientation, name, cell, drain, control and source. Two gate pads of one device
+# are never joined across its gate: each pair of facing gate pads gets a drop of its own, and these
+# are joined in TopMetal1.
+proc gate_group {gate x_stack members} {
+    global y_switch y reach
+    set anchor(-1) $x_stack
+    set anchor(1) $x_stack
+    set offsets {0}
+    foreach {dx orient name cell drain control source} $members {
+        lappend offsets $dx
+    }
+    set x_left [expr {$x_stack + [tcl::mathfunc::min {*}$offsets] - 5.0}]
+    set x_right [expr {$x_stack + [tcl::mathfunc::max {*}$offsets] + 5.0}]
+    rect m5 $x_left [expr {$y_switch - 3.5}] $x_right [expr {$y_switch + 3.5}]
+    foreach {dx orient name cell drain control source} $members {
+        set x [expr {$x_stack + $dx}]
+        set outward [expr {$dx < 0 ? -1 : 1}]
+        place $name $cell $x $y_switch $orient
+        set terminals [list D $drain S $source]
+        if {([lindex [pin $name D] 0] - $x) * $outward > 0} {
+            set terminals [list S $source D $drain]
+        }
+        foreach {terminal net} $terminals {
+            lassign [pin $name $terminal] x_pad y_pad
+            set side [expr {($x_pad - $x) * $outward < 0 ? "inner" : "outer"}]
+            if {$cell eq "gate_dummy"} {
+                rect m1 [expr {$x_pad - 0.15}] [expr {$y_pad - 0.15}] \
+                    [expr {$x_pad + 0.15}] [expr {$y_pad + 0.15}]
+            }
+            if {$net ne $gate} {
+                set away [expr {$x_pad > $x ? 1 : -1}]
+                set x_stub [expr {$x_pad + 1.2 * $away}]
+                rect m2 $x_pad [expr {$y_pad - 0.13}] \
+                    [expr {$x_stub + 0.2 * $away}] [expr {$y_pad + 0.13}]
+                drop $x_stub $y_pad $y($net)
+                lappend reach($net) $x_stub
+            } elseif {$side eq "inner"} {
+                horizontal m2 $y_switch $x_pad $anchor($outward) 0.2
+                if {$anchor($outward) != $x_stack} {
+                    set x_joint [expr {($x_pad + $anchor($outward)) / 2.0}]
+                    gate_drop $x_joint $y_switch 1
+                    horizontal m6 $y_switch $x_joint $x_stack 1.64
+                }
+            } else {
+                set anchor($outward) $x_pad
+                set pending($outward) $x_pad
+                continue
+            }
+            unset -nocomplain pending($outward)
+        }
+        set offset [expr {abs([lindex [pin $name G] 1] - $y_switch)}]
+        rect m2 [expr {$x - 0.115}] [expr {$y_switch + $offset}] \
+            [expr {$x + 0.115}] [expr {$y_switch + $offset + 0.5}]
+        set y_gate [expr {$y_switch - $offset}]
+        rect m2 [expr {$x - 0.115}] [expr {$y_gate - 0.5}] [expr {$x + 0.115}] $y_gate
+        drop $x [expr {$y_gate - 0.2}] $y($control) 0.23 0.3
+        lappend reach($control) $x
+    }
+    foreach outward {-1 1} {
+        if {[info exists pending($outward)]} {
+            set x_end [expr {$pending($outward) + 1.6 * $outward}]
+            horizontal m2 $y_switch $pending($outward) $x_end 0.2
+            gate_drop $x_end $y_switch 1
+            horizontal m6 $y_switch $x_end $x_stack 1.64
+        }
+    }
+    gate_drop $x_stack $y_switch 1
+}
+
+# SWITCHES
+# Bus switches at their given places. Every track ends at its last pin, so the gate groups are drawn
+# first.
+proc switches {placed} {
+    global y_switch y reach tracks controls x_port
     foreach {x name cell drain gate source} $placed {
         place $name $cell $x $y_switch
         foreach terminal {D S} net [list $drain $source] side {-1 1} {
             lassign [pin $name $terminal] x_pad y_pad
             rect m2 [expr {$x_pad - 0.1 + ($side < 0 ? -0.4 : 0)}] [expr {$y_pad - 0.13}] \
                 [expr {$x_pad + 0.1 + ($side > 0 ? 0.4 : 0)}] [expr {$y_pad + 0.13}]
-            if {$cell eq "gate_dummy"} {
-                rect m1 [expr {$x_pad - 0.15 + ($side < 0 ? -0.3 : 0)}] [expr {$y_pad - 0.15}] \
-                    [expr {$x_pad + 0.15 + ($side > 0 ? 0.3 : 0)}] [expr {$y_pad + 0.15}]
-            }
-            set x_stub $x_pad
-            if {$cell eq "gate_switch" && $terminal eq "D"} {
-                set x_stub [expr {$x_pad - 1.2}]
-                rect m2 [expr {$x_stub - 0.2}] [expr {$y_pad - 0.13}] $x_pad [expr {$y_pad + 0.13}]
-            }
-            drop $x_stub $y_pad $y($net)
-            lappend reach($net) $x_stub
+            drop $x_pad $y_pad $y($net)
+            lappend reach($net) $x_pad
         }
         lassign [pin $name G] x_gate y_gate
         rect m2 [expr {$x_gate - 0.115}] $y_gate [expr {$x_gate + 0.115}] [expr {$y_gate + 0.5}]

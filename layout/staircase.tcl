@@ -42,7 +42,7 @@ set y_cap_top [expr {$y_memory - 34.5}]
 set y_tab [expr {$y_cap_top + 2.2}]
 set y_floor 5.0
 
-set tracks {sbus iref_st dl c1 c2 w g1 g2 g3}
+set tracks {sbus iref_st dl c1 c2 w}
 set controls {step stepb loadref loadrefb split splitb loadsb loadsbb p2}
 foreach net $tracks i [lsearch -all $tracks *] {
     set y($net) [expr {$y_memory - 14.5 - 0.8 * $i}]
@@ -125,8 +125,8 @@ foreach x [list [expr {$x_middle - 28.0}] $x_middle [expr {$x_middle + 28.0}]] {
 }
 
 # Memory stack
-set y_d2 [expr {$y_memory + 12.2}]
-set y_d3 [expr {$y_memory + 13.2}]
+set y_d2 [expr {$y_memory + 14.2}]
+set y_d3 [expr {$y_memory + 15.2}]
 set y_g2 [expr {$y_memory + 2.0}]
 set y_g3 [expr {$y_memory - 2.0}]
 foreach trunk {d2 d3 g2 g3} {set span($trunk) {}}
@@ -182,6 +182,25 @@ for {set k 0} {$k <= 27} {incr k} {
 }
 horizontal m3 $y_memory [expr {$x_middle - 13.5 * $memory_pitch}] [expr {$x_middle + 13.5 * $memory_pitch}]
 
+# Trunk crossings
+# Under the trunk of the other copier a finger's Metal2 gate rails are cut and a VSS bridge joins
+# the shields on either side, so that g2 and g3 see no gate metal of each other.
+load memory_row
+for {set k 1} {$k < 26} {incr k} {
+    set offset [expr {($k - 13) * $memory_pitch}]
+    set sign [expr {[unit_role $k] eq "c2" ? 1 : -1}]
+    set x_cross [expr {2.0 * $sign}]
+    set x_near [expr {$x_cross - 3.0 * $sign}]
+    set x_far [expr {$x_cross + 2.8 * $sign}]
+    box values [expr {min($x_near, $x_far)}]um [expr {$offset - 0.5}]um \
+        [expr {max($x_near, $x_far)}]um [expr {$offset + 0.5}]um
+    erase m2
+    erase via1
+    rect m2 [expr {$x_near + 0.25 * $sign}] [expr {$offset - 1.05}] \
+        [expr {$x_far - 0.25 * $sign}] [expr {$offset + 1.05}]
+}
+load staircase
+
 # CASCODES OF C2 AND C3
 place cascode_c2 cascode_c2 [expr {$x_middle - 11.0}] $y_cascode
 place cascode_c3 cascode_c3 [expr {$x_middle + 11.0}] $y_cascode
@@ -204,7 +223,7 @@ lassign [pin nmos_cascode_c3 S] x_source y_source
 via 2 $x_source [expr {$y_source - 1.6}] 0.2 0.3
 vertical m3 $x_source [expr {$y_source - 1.6}] $y_d3
 lassign [pin nmos_cascode_c2 S] x_source y_source
-set y_jump [expr {$y_memory + 14.0}]
+set y_jump [expr {$y_memory + 16.2}]
 via 2 $x_source [expr {$y_source - 1.6}] 0.2 0.3
 vertical m3 $x_source [expr {$y_source - 1.6}] $y_jump
 via 3 $x_source $y_jump
@@ -276,6 +295,10 @@ lassign [pin memory_load D] x_to y_to
 via 2 $x_from [expr {$y_from - 1.6}] 0.2 0.3
 vertical m3 $x_from [expr {$y_from - 1.6}] $y_to
 via 2 $x_to $y_to 0.2 0.3
+
+# VSS finger between drain and gate drop
+lassign [pin memory_c1 G] x_gate
+vertical m3 [expr {$x_gate - 1.3}] [expr {$y_vss + 0.7}] [expr {$y_memory + 7.9}]
 foreach device {memory_c1 memory_load} {
     foreach terminal {D S} side {-1 1} {
         lassign [pin $device $terminal] x_pad y_pad
@@ -288,28 +311,15 @@ foreach device {memory_c1 memory_load} {
 }
 
 # RISERS
-# M5 from gates and I/O nodes down to the tracks and capacitors
-lassign [pin memory_c1 G] x_gate y_gate
-lassign [pin memory_c1 D] x_drain y_drain
-set start(g1) [list $x_gate [expr {2 * $y_drain - $y_gate}] 2]
+# M5 from the I/O nodes down to the tracks and capacitors
 set y_below [expr {$y_vbpc - 2.5}]
 foreach {net x device} [list c1 50.0 cascode_c1 dl 14.0 cascode_load \
         c2 [expr {$x_middle - 8.1}] cascode_c2 w [expr {$x_middle + 13.5}] cascode_c3] {
     via 2 $x $strap($device,down)
     vertical m3 $x $strap($device,down) $y_below
-    set start($net) [list $x $y_below 3]
-}
-foreach {net x_trunk x_riser} [list g2 [tcl::mathfunc::min {*}$span(g2)] 85.0 \
-        g3 [tcl::mathfunc::max {*}$span(g3)] 150.0] {
-    via 3 $x_trunk [set y_$net]
-    horizontal m4 [set y_$net] $x_trunk $x_riser
-    set start($net) [list $x_riser [set y_$net] 4]
-}
-foreach net {g1 c1 dl c2 w g2 g3} {
-    lassign $start($net) x y_start level
-    stack $x $y_start $level 5
+    stack $x $y_below 3 5
     set y_end [expr {$net eq "dl" ? $y(dl) : $y_tab}]
-    vertical m5 $x $y_start $y_end 0.4
+    vertical m5 $x $y_below $y_end 0.4
     via 4 $x $y($net)
     lappend reach($net) $x
     set riser($net) $x
@@ -317,27 +327,52 @@ foreach net {g1 c1 dl c2 w g2 g3} {
 lassign [pin memory_load G] x_gate y_gate
 stack $riser(dl) $y_gate 2 5
 
+# HELD GATES
+# A VSS sheet of Metal4 covers the memory fingers, because the C2 and W risers cross them in Metal5.
+rect m4 [expr {$x_middle - 11.0 * $memory_pitch}] $y_shield_bottom \
+    [expr {$x_middle + 10.5 * $memory_pitch}] $y_shield_top
+for {set k -10} {$k <= 10} {incr k 4} {
+    via 3 [expr {$x_middle + ($k - 0.5) * $memory_pitch}] $y_memory
+}
+lassign [pin memory_c1 G] x_gate y_gate
+lassign [pin memory_c1 D] x_drain y_drain
+set held(g1) [list $x_gate [expr {2 * $y_drain - $y_gate}] 2]
+foreach {net x_trunk x_riser} [list g2 [tcl::mathfunc::min {*}$span(g2)] 85.0 \
+        g3 [tcl::mathfunc::max {*}$span(g3)] 150.0] {
+    via 3 $x_trunk [set y_$net]
+    horizontal m4 [set y_$net] $x_trunk $x_riser
+    set held($net) [list $x_riser [set y_$net] 4]
+}
+foreach gate {g1 g2 g3} {
+    held_gate {*}$held($gate)
+}
+
 # CAPACITORS
 capacitors {cs1 cap_store 19.5 g1 cio1 cap_io 49.25 c1 cs2 cap_store 79.0 g2
     cio2 cap_io 108.75 c2 cio3 cap_io 126.75 w cs3 cap_store 156.5 g3}
 
 # SWITCHES
-# A held gate beside a full-width I/O track picked up enough charge to lower the staircase ratio
-# by 2 %.
+# Each control line stops short of the held gates, so the bus switches of a control sit on the
+# same side of the gate drop as its gate switch. Split reaches both C2 and C3 from between them.
+gate_group g1 [lindex $held(g1) 0] {
+    -2.0 0 xmd1 gate_dummy g1 stepb g1          -6.0 0 xmg1 gate_switch c1 step g1
+    2.0 180 xmd2 gate_dummy g1 loadrefb g1      6.0 180 xmg2 gate_switch c1 loadref g1
+    11.0 0 xms_c1 gate_switch c1 loadsb g1      15.0 180 xmd_c1 gate_dummy g1 loadsbb g1
+}
+gate_group g2 [lindex $held(g2) 0] {
+    2.0 180 xmd_c2 gate_dummy g2 splitb g2      6.0 180 xms_c2 gate_switch c2 split g2
+}
+gate_group g3 [lindex $held(g3) 0] {
+    -2.0 0 xmd_c3 gate_dummy g3 splitb g3       -6.0 0 xms_c3 gate_switch w split g3
+}
 switches {
-    14.0 xms_c1 gate_switch c1 loadsb g1   27.5 xmd_c1 gate_dummy g1 loadsbb g1
-    18.0 xmg1 gate_switch c1 step g1       30.0 xmd1 gate_dummy g1 stepb g1
-    22.0 xmg2 gate_switch c1 loadref g1    32.5 xmd2 gate_dummy g1 loadrefb g1
-    87.5 xms_c2 gate_switch c2 split g2    92.5 xmd_c2 gate_dummy g2 splitb g2
-    147.5 xms_c3 gate_switch w split g3    152.5 xmd_c3 gate_dummy g3 splitb g3
-} 40.0 {
-    xms1 switch c1 split c2           xms2 switch c1 split w
-    xms3 switch c2 step c1            xms4 switch iref_st loadref c1
-    xms5 switch c2 loadref dl         xms6 switch w loadref dl
-    xms7 switch iref_st loadrefb dl   xms8 switch sbus loadsb c1
-    xms9 switch c2 loadsb dl          xms10 switch w loadsb dl
-    xms11 switch c1 p2 dl             xms12 switch c2 p2 dl
-    xms13 switch w p2 dl
+    12.0 xms3 switch c2 step c1
+    46.0 xms4 switch iref_st loadref c1         48.5 xms5 switch c2 loadref dl
+    51.0 xms6 switch w loadref dl               53.5 xms7 switch iref_st loadrefb dl
+    56.0 xms8 switch sbus loadsb c1             58.5 xms9 switch c2 loadsb dl
+    61.0 xms10 switch w loadsb dl               63.5 xms11 switch c1 p2 dl
+    66.0 xms12 switch c2 p2 dl                  68.5 xms13 switch w p2 dl
+    100.0 xms1 switch c1 split c2               120.0 xms2 switch c1 split w
 }
 
 # PORTS
