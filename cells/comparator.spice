@@ -10,7 +10,7 @@ XMK1 y vddd vss vdda sg13_hv_pmos w=0.5u l=0.45u $ holds y below 2.4 V so J1 sta
 
 * PRECHARGE
 XMS x pre y vss sg13_hv_nmos w=0.5u l=0.45u
-XMD x pre x vss sg13_hv_nmos w=2.3u l=0.45u $ on pre: also takes back the charge of the two 1u switches that join copier, sbus and x
+XMD x pre x vss sg13_hv_nmos w=1.8u l=0.45u $ on pre: returns the charge of the 1u read switches, sized to centre the read offset over the corners
 
 * SECOND STAGE
 * J2 runs in every phase: gating this stage with p2 would kick vbp and y as each read starts.
@@ -18,11 +18,22 @@ XMJ2 z vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=2
 XMN2 z y vss vss sg13_hv_nmos w=0.5u l=27u $ trips at the precharged y with 0.5 uA
 XMK2 z vddd vss vdda sg13_hv_pmos w=0.5u l=0.45u
 
+* THIRD STAGE
+* After a small input z can settle near 0.3 V, where an inverter on vddd is in weak inversion at
+* -40 C and its output creeps. This stage swings the decision fully to vdda first, and its load takes
+* its gate from vddd, so the swing kicks no bias line.
+XMN7 full z vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMP7 full vddd vdda vdda sg13_hv_pmos w=0.3u l=20u $ 0.4 to 0.5 uA while z is high
+
+* BUFFERS ON VDDD
+XMP3 level full vddd vddd sg13_hv_pmos w=0.5u l=0.45u
+XMN3 level full vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMP8 zb level vddd vddd sg13_hv_pmos w=0.5u l=0.45u
+XMN8 zb level vss vss sg13_hv_nmos w=0.5u l=0.45u
+
 * LATCH
-* z is buffered before the pass gate, so the latch takes no charge from the second stage, and a weak
-* inverter from cmp holds the latch node outside p2, so no node of the latch floats.
-XMP3 zb z vddd vddd sg13_hv_pmos w=0.5u l=0.45u
-XMN3 zb z vss vss sg13_hv_nmos w=0.5u l=0.45u
+* The pass gate takes zb from the buffers, so the latch takes no charge from the second stage, and a
+* weak inverter from cmp holds the latch node outside p2, so no node of the latch floats.
 XMN4 hold p2 zb vss sg13_hv_nmos w=0.3u l=0.45u
 XMP4 hold p2b zb vddd sg13_hv_pmos w=0.3u l=0.45u
 XMP6 hold cmp vddd vddd sg13_hv_pmos w=0.3u l=20u $ keeper, weak, because the pass gate from zb is itself weak at 1.08 V and -40 C
