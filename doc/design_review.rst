@@ -177,7 +177,8 @@ covering run does not exist yet or its row is not met, the item is listed in sig
      - S and G parked at the uncorrected pin current dumped 16 to 67 fC of their I/O capacitors onto
        x in a read.
      - spoils DNL
-     - S and G have no I/O capacitor, since they are never left open.
+     - S and G have no I/O capacitor, since they are never left open, and they park on a load of
+       their own that sits within 7 mV of the trip point (parked read 0.58 to 1.49 nA).
      - project row comparator_parked_read (comparator bench, S parked at plus and minus 1.8 uA)
    * - B10
      - A J mismatch between C2 and C3 scales every weight, leaving a trim range of only 3 sigma.

@@ -23,7 +23,8 @@ signoff sim tests/crossings/crossings.toml BENCH --corner CROSSING --samples 0
 ```
 
 Every figure below is from the schematic, without mismatch, on the circuit of the commit that adds
-this page. The last column holds the same bench at tt, slow and fast, run the same way. The
+this page, except the comparator's, which are from the circuit of d0c06c5 (full-swing third stage,
+park load of S and G, 1.8 um dummy on pre). The last column holds the same bench at tt, slow and fast, run the same way. The
 whole-circuit benches (angle, residual, supply) were not run at the crossings.
 
 ## Results
@@ -31,10 +32,10 @@ whole-circuit benches (angle, residual, supply) were not run at the crossings.
 | block | figure | A | B | C | tt, slow, fast | budget |
 |---|---|---|---|---|---|---|
 | stability | phase_margin_deg | 88.5 | no value | 89.0 | 87.2, 87.1, 88.7 | at least 60 |
-| comparator | offset_na | 2.72 | 0.20 | 2.62 | 0.92, 0.72, 0.99 | 2 nA share |
-| comparator | parked_offset_na | 4.67 | 2.23 | 4.74 | 1.95, 2.47, 3.42 | 2 nA share |
-| comparator | margin_ns (decision before p2 ends) | 604 | 1,803 | 877 | 1,884, 1,683, 1,922 | |
-| comparator | current_ua | 1.51 | 1.56 | 1.83 | 1.52, 1.55, 2.14 | |
+| comparator | offset_na | 1.67 | -0.60 | 1.37 | -0.20, 0.18, -0.56 | 2 nA share |
+| comparator | parked_offset_na | 1.35 | -1.92 | 0.65 | -1.49, -0.58, -0.98 | 2 nA share |
+| comparator | margin_ns (decision before p2 ends) | 1,294 | 1,636 | 1,883 | 1,813, 1,891, 1,583 | |
+| comparator | current_ua | 1.71 | 2.08 | 1.80 | 1.98, 1.95, 2.04 | |
 | radix | c_eff | 0.5211 | 0.5202 | 0.5208 | | 0.505 to 0.545 |
 | radix | b_fit | 1.0005 | 0.9997 | 1.0026 | | within 0.3% of 1 |
 | radix | transfer_offset_na | 1.75 | 0.21 | 5.57 | | |
@@ -53,14 +54,11 @@ The stability figures at tt, slow and fast are from the sign-off run of the same
 
 ## Where a block misses
 
-- **Comparator offset at A and C.** A read of copier A is offset by 2.72 nA at crossing A and
-  2.62 nA at C, over the comparator's 2 nA share, while the locked corners stay within 1 nA. Both hot
-  crossings at 3.0 V also decide later (604 and 877 ns before p2 ends, against at least 1,683 ns at
-  the locked corners). Listed under corner-crossings in signoff/pending.
-- **Read of a parked S.** A read of S parked at a pin current of 1.8 uA is offset by 1.95 to 3.42 nA
-  at the locked corners and up to 4.74 nA at the crossings, over the 2 nA share. S's I/O node sits
-  160 to 390 mV from the trip point while parked, and the read moves its wiring and junction
-  capacitance there. The project row comparator_parked_read is listed in signoff/pending.
+- **Comparator offset at A and C.** With the first comparator a read of copier A was offset by
+  2.72 nA at crossing A and 2.62 nA at C, and a read of S parked at 1.8 uA of pin current by up to
+  4.74 nA, over the comparator's 2 nA share. S and G now park on a load of their own near the trip
+  point, and the dummy on pre is 1.8 um instead of 2.3 (design notes), and both reads lie within
+  2 nA at every corner and crossing. The margins are small at A (1.67 nA) and B (-1.92 nA).
 - **Stability bench at B.** The operating point does not converge (gmin and source stepping fail),
   ngspice falls back to a transient operating point that leaves the copier gates at 2.1 V with their
   switches off, and the loop gain never reaches 0 dB, so no margin is measured. This is a failure of

@@ -118,8 +118,24 @@ schematic simulations at the typical corner unless a note says otherwise.
   XMN2 (0.5 by 27 um) sinks only the 0.5 uA of J2. The inverter after z runs from the 1.08 V VDDD on hv
   devices whose thresholds are near 0.9 V at -40 C, so at 0.3 V its PMOS is in weak inversion, zb and
   hold rose by subthreshold current over 0.4 us, and the run stopped as the hold and cmp loop began
-  to flip. The cure is a full swing of z or a latch that regenerates at the end of the read, and it is
-  not built yet.
+  to flip.
+- A third stage now swings the decision fully to vdda first: an NMOS of 0.5 by 0.45 um on z against a
+  0.3 by 20 um PMOS whose gate sits on vddd, so the swing kicks no bias line. Two vddd inverters bring
+  it down before the pass gate. In the failing read (slow, 1 nA after -0.7 uA) z reached 0.39 V, the
+  third stage went cleanly to 3.0 V and cmp switched within p2, and both slow angle runs went to their
+  end with 0 LSB. A first load of 0.3 by 4 um drew 2.3 uA and raised the comparator's current from
+  1.5 to 3.9 uA. At 20 um it draws 0.4 to 0.5 uA.
+- S and G parked on the pin's park load, so 1.8 uA of pin current moved S's I/O node 160 to 390 mV
+  from the trip point, and a read carried that charge onto x (1.95 to 3.42 nA). They now park on a load
+  of their own, a memory diode on a J source, which sits within 7 mV of the trip point at every corner
+  and crossing, because S and G hold s and -s. The parked read is 0.58 to 1.49 nA and the same for
+  both signs of pin current.
+- The offset of a read follows the step on x as the read starts. At 125 C and 3.0 V the 1 um read
+  switches took back relatively less charge than the 2.3 um dummy on pre returned, and A's read was
+  offset by 2.6 to 2.7 nA at the hot crossings. With a 1.8 um dummy the offset is -0.60 to 1.67 nA over
+  the three corners and the three crossings. A slow release of the precharge switch (1 MOhm and 0.3 pF)
+  kept A's read within 0.9 nA everywhere, but the parked read then showed S's own hold error (2 to
+  3.5 nA), which the read's charge step had been offsetting, so it was not kept.
 
 ## Sequencing and the bus
 
@@ -148,6 +164,16 @@ schematic simulations at the typical corner unless a note says otherwise.
   ext2spice fills the empty second terminal with the net's total in the terminal's resistance class,
   which on this kit is Metal1. No drawing avoids it, so the merge gives every such device its measured
   side on both junctions. The block configurations simulate Magic's own netlist, with these junctions.
+- In the first drawn blocks the held gates shared the Metal4 tracks with the I/O and switch lines and
+  picked up 0.7 to 4 fF from them, which no dummy compensates (0.1 fF from a 3.3 V line moves a held
+  current by about 1.2 nA). The radix bench's transfer offset rose from 0.5 to 1.2 nA to 5.6 to 8.3 nA,
+  and the residual at tt without mismatch from 6.0 to 17.2 nA. Each held gate now runs in TopMetal1
+  straight into its capacitor plate over a Metal5 VSS strip, its switches sit in a row ringed by VSS
+  where no control line crosses the gate, and in the C2 and C3 array each finger's gate rails are cut
+  under the other copier's trunk and bridged with VSS under a Metal4 VSS sheet. ga and gb now couple
+  to any net by at most 0.02 fF beyond the devices' own overlaps, g2 and g3 by 0.2 fF to each other,
+  and the transfer offset is 1.0 to 2.1 nA (radix bench at the three corners, 1940905). g2 and g3
+  still see 0.07 to 0.34 fF from c2, w and the drains.
 
 ## Simulation
 
