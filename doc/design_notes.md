@@ -136,6 +136,12 @@ schematic simulations at the typical corner unless a note says otherwise.
   the three corners and the three crossings. A slow release of the precharge switch (1 MOhm and 0.3 pF)
   kept A's read within 0.9 nA everywhere, but the parked read then showed S's own hold error (2 to
   3.5 nA), which the read's charge step had been offsetting, so it was not kept.
+- With the third stage and the drawn blocks, both fast angle runs of the CI run of fcdf8fc stopped with
+  'Timestep too small' at 110.33 us, 330 ns into a read of the trim. z had settled near 0.5 V after a
+  small input, where the third stage's NMOS at 125 C is itself at its threshold, and the stage's output
+  fell from 3.57 V through mid-rail over 300 ns. More gain after an integrator that can settle at any
+  level only moves the crawl to the next stage. The decision needs a latch that regenerates from
+  whatever z holds when the read ends, and it is not built yet.
 
 ## Sequencing and the bus
 
