@@ -117,15 +117,21 @@ covering run does not exist yet or its row is not met, the item is listed in sig
        others stopped at tt, 100 to 360 ns after a clock edge.
      - blocks residual_offset and supply_step
      - The comparator latch and the switch drivers hold every node (no node floats on its charge),
-       the supplies ramp over 3 us, and every whole-circuit bench runs at trtol 7. The cause of the
-       remaining stops is not found, and they are listed.
+       the supplies ramp over 3 us, and every whole-circuit bench runs at trtol 7. The comparator's
+       decision swings fully through a third stage. In the CI run of fcdf8fc the fast angle runs
+       still stopped where that stage crawls through mid-rail after a small input, and one slow
+       residual run in the supply ramp, where the clock generator's level shifter resolves with VDDD
+       near 0.7 V. Both are listed; a regenerating latch and a defined power-up state of the level
+       shifter are not built yet.
      - residual_offset and supply_step at every corner and sample in CI
    * - B2
      - With every row whole, CI needs about 370 CPU minutes, which a 2-core machine cannot give in
        120 minutes. 70 to 77% of the time points lie within 20 ns of a clk edge.
      - blocks CI on a smaller machine
-     - trtol 7 instead of 1 (about 450 points a cycle instead of 780). Fewer edge events and an idle
-       analog clock are not done yet.
+     - trtol 7 instead of 1 (about 465 points a cycle instead of 780), and the drawn blocks simulated
+       with their fingers merged. One CI run takes 281 CPU minutes (fcdf8fc). A profile charges most
+       of the points at each clk edge to the clock generator's chain of stages (design notes). A
+       shorter chain and an idle analog clock are not done yet.
      - cost table from the CI run's logs (scripts/cost_table.py), simulation-cost in signoff/pending
    * - B3
      - The radix bench counted a power-up rise of its meter line at fast, so every reading shifted.
