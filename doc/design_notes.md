@@ -40,16 +40,18 @@ schematic simulations at the typical corner unless a note says otherwise.
   16 to 67 fC onto x. The capacitors moved from the copier cell into the staircase and the accumulator,
   whose copiers are held open through the gaps.
 - The residual of both channels carried a common error of the same sign. A residual run at tt without
-  mismatch with probes on S's bus switch and on x (trim, full-scale and zero-field conversions) showed
+  mismatch with probes on S's bus switch and on x (trim, full-scale and zero-field conversions; a hand
+  run of the residual deck of c47cadd's CI run, schematic blocks) showed
   that trim and replay agree to 5 uV on B's gate and 3 uV on S's pin sample, so the cancellation
   works. S's gate fell 0.44 mV when the feedback switch (sfb) opened after S stored B's residual, and
   the held current read 2.8 nA (channel 1) and 3.0 nA (channel 2) above what S had sampled. That store
   has no counterpart in the trim. With the bus and no I/O capacitor on the far side, most of the
-  switch's channel charge goes to the gate, so the half-size dummy took back too little. A store bench
-  (S, its drivers, B through its bout switch, 80 fF of bus, 20 fF on each line) read a hold error of
-  2.4 to 2.5 nA with the 0.3 um dummy, 0.13 to 0.16 nA with 0.45 um and -0.6 nA with 0.5 um at tt,
-  slow and fast. The dummy of the feedback switch is now 0.45 um, and the residual run at tt read
-  6.0 and 7.8 nA against 8.3 and 10.1 nA. What is left above the quantisation lies in the trial path:
+  switch's channel charge goes to the gate, so the half-size dummy took back too little. A hand deck
+  outside the project (S, its drivers, B through its bout switch, 80 fF of bus, 20 fF on each line,
+  schematic cells of 367bbbc) read a hold error of 2.4 to 2.5 nA with the 0.3 um dummy, 0.13 to
+  0.16 nA with 0.45 um and -0.6 nA with 0.5 um, at tt and 27 C, ss and -40 C, and ff and 125 C, all
+  at 3.3 V. The dummy of the feedback switch is now 0.45 um, and the residual bench at tt without
+  mismatch (3fce3a0, schematic blocks) read 6.0 and 7.8 nA against 8.3 and 10.1 nA. What is left above the quantisation lies in the trial path:
   in the last reads x saw about 1.7 nA less than B and the trial weight carry (copier A's sample), and
   the comparator flipped between 0.4 and 0.9 nA into x.
 
@@ -247,7 +249,8 @@ schematic simulations at the typical corner unless a note says otherwise.
 - One CI run takes more CPU than its budget allows (297 CPU minutes against
   200, clean-clone CI of c47cadd). Attempts so far: trtol 7 with every node held (422 to 297 minutes,
   kept), a maximum step of 250 ns (4% less, a stop at 1 us, not kept), and the clock generator below.
-  A profile of 80 us of the angle bench at tt (60 us after the clock hold, 24 clk edges), with each
+  A profile of 80 us of the angle bench at tt and 44 degrees (a hand run of the deck of c47cadd's CI
+  run, schematic, 60 us after the clock hold, 24 clk edges), with each
   time step charged to the node that moved most in it, gave 165 points an edge within 40 ns of it:
   57 in the first 4 ns (clk, the input inverter and the level shifter), 36 from 4 to 8 ns (p1n, p1,
   p2n), 27 from 8 to 12 ns (the phase buffers), 33 from 12 to 16 ns (the rising phase and the switch
@@ -256,9 +259,19 @@ schematic simulations at the typical corner unless a note says otherwise.
   of 0.3 by 10 um in the non-overlap latch saved 6.5% of the points and shortened the gap. A level
   shifter with 1 um pull-ups saved 1%. Neither was kept. A clock generator with fewer stages in series,
   or an analog clock held while the FSM idles or shifts out, is what is left to try.
+- In the CI run of fcdf8fc the residual run of slow mismatch sample 2 stopped with 'Timestep too
+  small' at 1.97 us, inside the 3 us supply ramp. A hand rerun of its deck up to that point showed
+  the clock generator's level shifter resolving there: with clk held low and VDDD near 0.7 V the
+  input inverter barely turns its pull-down on, and clkh, which had risen with VDDA, fell back through
+  mid-rail. The same deck with another stop time or a breakpoint there ran through. The level shifter
+  has no defined state in the ramp, and giving it one is not done yet.
 
 ## Benches
 
+- In the supply bench the stepped trim can land on the clean trim's code, and the shift is then
+  0.0001 to 0.0005 nA (tt and fast in the CI run of fcdf8fc, 3.97 nA at slow). signoff took a figure that
+  small for one printed without its prefix and did not judge it, so the bench lists offset_shift_na
+  in as_printed.
 - The radix bench counted the rises of its meter line from time zero. At the fast corner, with clk held
   low in the power-up, p2 is high while the sequencer's lines are still undefined, and meter rose once
   at 4.3 us before the sequence began. Every reading then shifted by one, and the row read c_eff = 0.290
