@@ -43,7 +43,8 @@ extracted: layout
 
 # Tests of the project's own scripts
 scripts:
-	$(PYTHON) -m unittest tests/cost/test_cost_table.py tests/merge/test_merge_fingers.py
+	$(PYTHON) -m unittest tests/cost/test_cost_table.py tests/merge/test_merge_fingers.py \
+	  tests/measure/test_angle_measure.py
 
 # Every configuration in signoff/ whole, then the open list and the cost of the runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -83,8 +84,12 @@ cost:
 
 test: cosim logic scripts layout signoff
 
-demo: cosim
-	signoff sim signoff/ratrim.toml angle --corner tt --at theta_deg=44.0
+# One trim and the first conversion of each angle row at tt, about ten minutes
+demo: cosim extracted
+	signoff sim signoff/ratrim.toml angle --corner tt --samples 0 --at conversions=1 --out $(BUILD)/demo
+	@for run in $(BUILD)/demo/spec/angle/*/; do \
+	  grep -h '^tester: trim' $$run/run.log; grep -h '^conversion' $$run/post.log; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -14,12 +14,13 @@ Iref vdda iref 1u
 .include clock.inc
 
 * SENSOR MODEL
-* Two currents into the pins, each through 5 MOhm and 2 pF returned to a 1.1 V node.
+* Two currents into the pins, each through 5 MOhm and 2 pF returned to a 1.1 V node. The deck sets
+* the angle in degrees on node theta.
 Vsen sen_ret 0 1.1
-Bsen1 sen_ret isens1 I = ofs1 + amp*v(field_on)*cos(theta_deg*pi/180)
+Bsen1 sen_ret isens1 I = ofs1 + amp*v(field_on)*cos(v(theta)*pi/180)
 Rsen1 isens1 sen_ret 5meg
 Csen1 isens1 sen_ret 2p
-Bsen2 sen_ret isens2 I = ofs2 + amp*v(field_on)*sin(theta_deg*pi/180)
+Bsen2 sen_ret isens2 I = ofs2 + amp*v(field_on)*sin(v(theta)*pi/180)
 Rsen2 isens2 sen_ret 5meg
 Csen2 isens2 sen_ret 2p
 Bfield field_on 0 V = v(field_o)/vdig
@@ -38,15 +39,25 @@ XDUT vdda 0 vddd clk iref isens1 isens2 atb clkd cmp en_split en_step en_loadref
 acosim [ d_clkd d_rst_n d_mode d_start d_test1 d_test0 d_trim1_8 d_trim1_7 d_trim1_6 d_trim1_5
 + d_trim1_4 d_trim1_3 d_trim1_2 d_trim1_1 d_trim1_0 d_trim2_8 d_trim2_7 d_trim2_6 d_trim2_5
 + d_trim2_4 d_trim2_3 d_trim2_2 d_trim2_1 d_trim2_0 d_cmp d_clk d_done d_trim_sdo d_angle6 d_angle5
-+ d_angle4 d_angle3 d_angle2 d_angle1 d_angle0 ]
++ d_angle4 d_angle3 d_angle2 d_angle1 d_angle0 d_conversions3 d_conversions2 d_conversions1
++ d_conversions0 ]
 + [ d_split d_step d_loadref d_loadsb d_accept d_reject d_bload d_bout d_ax d_rd d_atb d_pin_1
 + d_sfb_1 d_gfs_1 d_ssb1_1 d_ssb2_1 d_gsb1_1 d_gsb2_1 d_pin_2 d_sfb_2 d_gfs_2 d_ssb1_2 d_ssb2_2
 + d_gsb1_2 d_gsb2_2 d_sbpark d_done d_angle6 d_angle5 d_angle4 d_angle3 d_angle2 d_angle1 d_angle0 d_trim_sdo
 + d_rst_n d_mode d_start d_trim1_8 d_trim1_7 d_trim1_6 d_trim1_5 d_trim1_4 d_trim1_3 d_trim1_2
 + d_trim1_1 d_trim1_0 d_trim2_8 d_trim2_7 d_trim2_6 d_trim2_5 d_trim2_4 d_trim2_3 d_trim2_2
-+ d_trim2_1 d_trim2_0 d_test1 d_test0 d_field d_finished d_ripple ] ratrim_bench
++ d_trim2_1 d_trim2_0 d_test1 d_test0 d_field d_finished d_ripple d_position3 d_position2
++ d_position1 d_position0 ] ratrim_bench
 abridge_in [clkd cmp clk] [d_clkd d_cmp d_clk] to_logic
 .model to_logic adc_bridge in_low={vdig/2} in_high={vdig/2}
+
+* CONVERSION COUNT FOR THE TESTER
+Vconversions3 conversions3 0 {vdig*(floor(conversions/8) - 2*floor(conversions/16))}
+Vconversions2 conversions2 0 {vdig*(floor(conversions/4) - 2*floor(conversions/8))}
+Vconversions1 conversions1 0 {vdig*(floor(conversions/2) - 2*floor(conversions/4))}
+Vconversions0 conversions0 0 {vdig*(conversions - 2*floor(conversions/2))}
+abridge_conversions [conversions3 conversions2 conversions1 conversions0]
++ [d_conversions3 d_conversions2 d_conversions1 d_conversions0] to_logic
 
 * FSM OUTPUT DRIVERS
 * Standard-cell drivers are modelled as 1 ns edges through 2 kOhm.
@@ -85,8 +96,9 @@ Rsbpark sbpark_o en_sbpark 2k
 
 * OBSERVED LOGIC
 abridge_obs [ d_done d_angle6 d_angle5 d_angle4 d_angle3 d_angle2 d_angle1 d_angle0 d_field
-+ d_finished d_trim_sdo d_ripple ] [done_o angle6_o angle5_o angle4_o angle3_o angle2_o angle1_o angle0_o
-+ field_o finished_o trim_sdo_o ripple_o ] to_vddd
++ d_finished d_trim_sdo d_ripple d_position3 d_position2 d_position1 d_position0 ] [done_o angle6_o
++ angle5_o angle4_o angle3_o angle2_o angle1_o angle0_o field_o finished_o trim_sdo_o ripple_o
++ position3_o position2_o position1_o position0_o ] to_vddd
 abridge_fuses [d_trim1_8 d_trim1_7 d_trim1_6 d_trim1_5 d_trim1_4 d_trim1_3 d_trim1_2 d_trim1_1 d_trim1_0
 + d_trim2_8 d_trim2_7 d_trim2_6 d_trim2_5 d_trim2_4 d_trim2_3 d_trim2_2 d_trim2_1 d_trim2_0]
 + [trim1_8_o trim1_7_o trim1_6_o trim1_5_o trim1_4_o trim1_3_o trim1_2_o trim1_1_o trim1_0_o

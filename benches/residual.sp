@@ -13,16 +13,17 @@
 .include ../cells/bias.spice
 .include ../cells/ratrim.spice
 .param vdd=3.3 vdig=1.2
-.param theta_deg=0 amp=1.2u ofs1=0.6u ofs2=-0.6u ripple_amp=0
+.param theta_deg=0 conversions=0 amp=1.2u ofs1=0.6u ofs2=-0.6u ripple_amp=0
 .include macro.inc
+Vtheta theta 0 {theta_deg}
 Vsquare square 0 0
 .model ratrim_bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ratrim_bench_zero_field.vvp"]
 
 * SAVED VECTORS
 .save v(finished_o) i(vatb) v(isens1) v(isens2)
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-.tran 100n 1030u 0 50n uic
+.tran 100n 1010u 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.

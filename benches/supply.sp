@@ -13,16 +13,19 @@
 .include ../cells/bias.spice
 .include ../cells/ratrim.spice
 .param vdd=3.3 vdig=1.2
-.param theta_deg=0 amp=0 ofs1=0.6u ofs2=-0.6u ripple_amp=0.1
+.param theta_deg=0 conversions=0 amp=0 ofs1=0.6u ofs2=-0.6u ripple_amp=0.1
 .include macro.inc
+Vtheta theta 0 {theta_deg}
 .include square.inc
+.csparam square_from={square_from}
+.csparam square_to={square_to}
 .model ratrim_bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ratrim_bench_supply.vvp"]
 
 * SAVED VECTORS
 .save v(ripple_o) v(finished_o) i(vatb)
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-.tran 100n 1370u 0 50n uic
+.tran 100n 1355u 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
@@ -52,7 +55,21 @@ if shift2_na gt offset_shift_na
   let offset_shift_na = shift2_na
 end
 print shift1_na shift2_na
-print offset_shift_na
+
+* The square wave has edges only inside its window, so the figure stands only if the stepped
+* channel lies in it.
+meas tran t_ripple_end when v(ripple_o)=0.6 fall=1
+let inside = 0
+if t_ripple ge square_from
+  if t_ripple_end le square_to
+    let inside = 1
+  end
+end
+if inside
+  print offset_shift_na
+else
+  echo "supply: the stepped channel lies outside the square wave's window"
+end
 
 * COST OF THE RUN
 let time_points = length(time)

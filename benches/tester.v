@@ -1,14 +1,15 @@
 // Production tester of the transistor benches: reset, trim, fuse return, conversions, test bus.
 `timescale 1ns / 1ps
 
-// tester_in  {clk, done, trim_sdo, angle[6:0]}
-// tester_out {rst_n, mode, start, trim1[8:0], trim2[8:0], test[1:0], field, finished, ripple}
+// tester_in  {clk, done, trim_sdo, angle[6:0], conversions[3:0]}
+// tester_out {rst_n, mode, start, trim1[8:0], trim2[8:0], test[1:0], field, finished, ripple,
+//             position[3:0]}
 // Both are handed to ngspice most significant bit first. Every output changes
 // and every input is sampled on the falling edge of clk, half a period away
 // from clkd, so neither side of the FSM interface races.
 module tester (
-  input  wire [9:0]  tester_in,
-  output wire [25:0] tester_out
+  input  wire [13:0] tester_in,
+  output wire [29:0] tester_out
 );
 
   localparam integer RESET_CYCLES  = 3;
@@ -16,10 +17,11 @@ module tester (
   localparam integer TEST_CYCLES   = 4;
   localparam integer CHANNEL_CYCLES = 21;  // conversion of channel 1 in a trim
 
-  wire       clk      = tester_in[9];
-  wire       done     = tester_in[8];
-  wire       trim_sdo = tester_in[7];
-  wire [6:0] angle    = tester_in[6:0];
+  wire       clk         = tester_in[13];
+  wire       done        = tester_in[12];
+  wire       trim_sdo    = tester_in[11];
+  wire [6:0] angle       = tester_in[10:4];
+  wire [3:0] conversions = tester_in[3:0];  // angle bench: conversions after the trim
 
   reg        rst_n;
   reg        mode;
@@ -30,9 +32,11 @@ module tester (
   reg        field;
   reg        finished;
   reg        ripple;                // supply bench: square wave on VDDA
+  reg  [3:0] position;              // angle bench: sensor angle theta_N, 0 in the trim
   reg [17:0] shifted;
+  integer    conversion;
 
-  assign tester_out = {rst_n, mode, start, trim1, trim2, test, field, finished, ripple};
+  assign tester_out = {rst_n, mode, start, trim1, trim2, test, field, finished, ripple, position};
 
   // FSM HANDSHAKE
   // start is held for one clk period, which always contains one clkd edge.
@@ -76,7 +80,8 @@ module tester (
       field = with_field;
       repeat (SETTLE_CYCLES) @(negedge clk);
       run(1'b0);
-      $display("tester: angle %0d with field %0d at %t", angle, with_field, $realtime);
+      $display("tester: angle %0d with field %0d at position %0d at %t", angle, with_field, position,
+               $realtime);
     end
   endtask
 
@@ -102,6 +107,7 @@ module tester (
     field    = 1'b0;
     finished = 1'b0;
     ripple   = 1'b0;
+    position = 4'd0;
     shifted  = 18'd0;
 
     // RESET
@@ -122,13 +128,20 @@ module tester (
     trim(1'b1);
     convert(1'b0);
     read_bus();
-`else
+`elsif TESTER_ZERO_FIELD
+    // FULL-SCALE CONVERSION, THEN ONE WITHOUT FIELD, THEN THE TEST BUS
     trim(1'b0);
     convert(1'b1);
-`ifdef TESTER_ZERO_FIELD
     convert(1'b0);
     read_bus();
-`endif
+`else
+    // ONE TRIM, THEN ONE CONVERSION AT EACH SENSOR ANGLE IN TURN
+    // The angle turns at the falling clk edge before the settling cycles of its conversion.
+    trim(1'b0);
+    for (conversion = 1; conversion <= conversions; conversion = conversion + 1) begin
+      position = conversion;
+      convert(1'b1);
+    end
 `endif
     finished = 1'b1;
     $display("tester: finished at %t", $realtime);
@@ -139,14 +152,14 @@ endmodule
 // ngspice runs a single Icarus engine per process, so the benches load the
 // tester and the FSM as one top. They stay unconnected here and meet through
 // the bench's own nodes. Node lists on the A-card:
-// inputs  fsm_in (25), tester_in (10)
-// outputs fsm_lines (26), fsm_state (9), tester_out (26)
+// inputs  fsm_in (25), tester_in (14)
+// outputs fsm_lines (26), fsm_state (9), tester_out (30)
 module ratrim_bench_cosim (
   input  wire [24:0] fsm_in,
-  input  wire [9:0]  tester_in,
+  input  wire [13:0] tester_in,
   output wire [25:0] fsm_lines,
   output wire [8:0]  fsm_state,
-  output wire [25:0] tester_out
+  output wire [29:0] tester_out
 );
 
   ratrim_fsm_cosim fsm (

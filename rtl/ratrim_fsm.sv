@@ -101,6 +101,10 @@ module ratrim_fsm (
   logic [6:0] angle_q, angle_d;
   logic       sdo_q, sdo_d;
   lines_t     lines_q, lines_d;
+  logic       cmp_q;                       // the one flop that takes the comparator
+  logic       decide_q, decide_d;          // accept or reject from cmp_q
+  logic       pick2_q, pick2_d;            // channel 2 read polarity from cmp_q
+  logic       large_q, large_d;            // load the larger channel, chosen by cmp_q
 
   logic [8:0] code_q;
   logic [3:0] trim_bit_sampled;
@@ -110,8 +114,8 @@ module ratrim_fsm (
   logic       sin_positive;
 
   assign code_q            = channel_q ? code2_q : code1_q;
-  assign trim_bit_sampled  = 4'd9 - 4'(cycle_q[4:1]);
-  assign ratio_bit_sampled = 3'd6 - 3'(cycle_q[4:1]);
+  assign trim_bit_sampled  = 4'd10 - 4'(cycle_q[4:1]);
+  assign ratio_bit_sampled = 3'd7 - 3'(cycle_q[4:1]);
 
   // OCTANT FROM SIGNS
   assign cos_positive = raw1_q ^ code1_q[8];
@@ -127,6 +131,8 @@ module ratrim_fsm (
   end
 
   // NEXT STATE
+  // Every decision is taken from cmp_q, one cycle after its read. The lines that must follow a
+  // read at once are decoded from cmp_q at the outputs.
   always @(*) begin
     stage_d         = stage_q;
     channel_d       = channel_q;
@@ -157,18 +163,18 @@ module ratrim_fsm (
       end
 
       CHANNEL: begin
-        if (cycle_q == 5'd2) begin
+        if (cycle_q == 5'd3) begin
           if (trim_run_q) begin
-            if (channel_q) code2_d[8] = cmp;
-            else           code1_d[8] = cmp;
-          end else if (cmp != code_q[8]) begin
+            if (channel_q) code2_d[8] = cmp_q;
+            else           code1_d[8] = cmp_q;
+          end else if (cmp_q != code_q[8]) begin
             sign_mismatch_d = 1'b1;
           end
         end
 
-        if (trim_run_q && cycle_q[0] && cycle_q >= 5'd5 && cycle_q <= 5'd19) begin
-          if (channel_q) code2_d[trim_bit_sampled] = cmp;
-          else           code1_d[trim_bit_sampled] = cmp;
+        if (trim_run_q && !cycle_q[0] && cycle_q >= 5'd6 && cycle_q <= 5'd20) begin
+          if (channel_q) code2_d[trim_bit_sampled] = cmp_q;
+          else           code1_d[trim_bit_sampled] = cmp_q;
         end
 
         if (cycle_q == (trim_run_q ? LAST_TRIM_CYCLE : LAST_REPLAY_CYCLE)) begin
@@ -189,17 +195,17 @@ module ratrim_fsm (
 
       RATIO: begin
         case (cycle_q)
-          5'd0:    raw1_d = cmp;
-          5'd1:    raw2_d = cmp;
-          5'd2:    big1_d = cmp;
-          default: if (cycle_q[0] && cycle_q >= 5'd5) ratio_d[ratio_bit_sampled] = cmp;
+          5'd1:    raw1_d = cmp_q;
+          5'd2:    raw2_d = cmp_q;
+          5'd3:    big1_d = cmp_q;
+          default: if (!cycle_q[0] && cycle_q >= 5'd6) ratio_d[ratio_bit_sampled] = cmp_q;
         endcase
 
         if (cycle_q == LAST_RATIO_CYCLE) begin
           stage_d = IDLE;
           cycle_d = '0;
           done_d  = 1'b1;
-          angle_d = {octant, 4'd0} + 7'(octant[0] ? angle_reverse(ratio_q) : angle_forward(ratio_q));
+          angle_d = {octant, 4'd0} + 7'(octant[0] ? angle_reverse(ratio_d) : angle_forward(ratio_d));
         end
       end
 
@@ -211,7 +217,6 @@ module ratrim_fsm (
   // Decoded from the next state, so every line leaves a flip-flop and changes
   // only at the clkd edge, inside the non-overlap gap.
   channel_lines_t copier_lines;
-  channel_lines_t large_lines;
   channel_lines_t small_lines;
   logic [8:0]     code_d;
   logic [17:0]    shift_word;
@@ -221,8 +226,10 @@ module ratrim_fsm (
 
   always @(*) begin
     lines_d      = '0;
+    decide_d     = 1'b0;
+    pick2_d      = 1'b0;
+    large_d      = 1'b0;
     copier_lines = '0;
-    large_lines  = '0;
     small_lines  = '0;
     sdo_d        = 1'b0;
 
@@ -281,9 +288,13 @@ module ratrim_fsm (
             lines_d.ax   = 1'b1;
             lines_d.rd   = 1'b1;
           end else begin
-            lines_d.split  = 1'b1;
-            lines_d.accept = code_d[4'd10 - 4'(cycle_d[4:1])];
-            lines_d.reject = ~code_d[4'd10 - 4'(cycle_d[4:1])];
+            lines_d.split = 1'b1;
+            if (trim_run_d) begin
+              decide_d = 1'b1;
+            end else begin
+              lines_d.accept = code_d[4'd10 - 4'(cycle_d[4:1])];
+              lines_d.reject = ~code_d[4'd10 - 4'(cycle_d[4:1])];
+            end
           end
         end
 
@@ -313,24 +324,19 @@ module ratrim_fsm (
             lines_d.rd            = 1'b1;
             lines_d.channel1.ssb2 = raw1_d;
             lines_d.channel1.gsb2 = ~raw1_d;
-            lines_d.channel2.gsb2 = raw2_d;
-            lines_d.channel2.ssb2 = ~raw2_d;
+            pick2_d               = 1'b1;
           end
-          5'd3, 5'd4: begin
-            large_lines.ssb1 = big1_d ? raw1_d : raw2_d;
-            large_lines.gsb1 = big1_d ? ~raw1_d : ~raw2_d;
+          5'd3: begin
+            lines_d.loadsb = 1'b1;
+            large_d        = 1'b1;
+          end
+          5'd4: begin
             small_lines.ssb1 = big1_d ? raw2_d : raw1_d;
             small_lines.gsb1 = big1_d ? ~raw2_d : ~raw1_d;
-            if (cycle_d == 5'd3) begin
-              lines_d.loadsb = 1'b1;
-              if (big1_d) lines_d.channel1 = large_lines;
-              else        lines_d.channel2 = large_lines;
-            end else begin
-              lines_d.bload = 1'b1;
-              lines_d.split = 1'b1;
-              if (big1_d) lines_d.channel2 = small_lines;
-              else        lines_d.channel1 = small_lines;
-            end
+            lines_d.bload    = 1'b1;
+            lines_d.split    = 1'b1;
+            if (big1_d) lines_d.channel2 = small_lines;
+            else        lines_d.channel1 = small_lines;
           end
           default: begin
             if (cycle_d[0]) begin
@@ -338,9 +344,8 @@ module ratrim_fsm (
               lines_d.ax   = 1'b1;
               lines_d.rd   = 1'b1;
             end else begin
-              lines_d.split  = 1'b1;
-              lines_d.accept = ratio_d[3'd7 - 3'(cycle_d[4:1])];
-              lines_d.reject = ~ratio_d[3'd7 - 3'(cycle_d[4:1])];
+              lines_d.split = 1'b1;
+              decide_d      = 1'b1;
             end
           end
         endcase
@@ -373,6 +378,10 @@ module ratrim_fsm (
       angle_q         <= '0;
       sdo_q           <= 1'b0;
       lines_q         <= '0;
+      cmp_q           <= 1'b0;
+      decide_q        <= 1'b0;
+      pick2_q         <= 1'b0;
+      large_q         <= 1'b0;
     end else begin
       stage_q         <= stage_d;
       channel_q       <= channel_d;
@@ -389,15 +398,36 @@ module ratrim_fsm (
       angle_q         <= angle_d;
       sdo_q           <= sdo_d;
       lines_q         <= lines_d;
+      cmp_q           <= cmp;
+      decide_q        <= decide_d;
+      pick2_q         <= pick2_d;
+      large_q         <= large_d;
     end
   end
 
   // OUTPUTS
-  assign {split, step, loadref, loadsb, accept, reject, bload, bout, ax, rd, atb} =
-      {lines_q.split, lines_q.step, lines_q.loadref, lines_q.loadsb, lines_q.accept,
-       lines_q.reject, lines_q.bload, lines_q.bout, lines_q.ax, lines_q.rd, lines_q.atb};
-  assign {pin_1, sfb_1, gfs_1, ssb1_1, ssb2_1, gsb1_1, gsb2_1} = lines_q.channel1;
-  assign {pin_2, sfb_2, gfs_2, ssb1_2, ssb2_2, gsb1_2, gsb2_2} = lines_q.channel2;
+  // The lines decoded from cmp_q change with it at the clkd edge, as the registered ones do.
+  channel_lines_t channel1_lines;
+  channel_lines_t channel2_lines;
+
+  always @(*) begin
+    channel1_lines = lines_q.channel1;
+    channel2_lines = lines_q.channel2;
+    channel1_lines.ssb1 |= large_q & cmp_q & raw1_q;
+    channel1_lines.gsb1 |= large_q & cmp_q & ~raw1_q;
+    channel2_lines.ssb1 |= large_q & ~cmp_q & raw2_q;
+    channel2_lines.gsb1 |= large_q & ~cmp_q & ~raw2_q;
+    channel2_lines.gsb2 |= pick2_q & cmp_q;
+    channel2_lines.ssb2 |= pick2_q & ~cmp_q;
+  end
+
+  assign {split, step, loadref, loadsb, bload, bout, ax, rd, atb} =
+      {lines_q.split, lines_q.step, lines_q.loadref, lines_q.loadsb, lines_q.bload,
+       lines_q.bout, lines_q.ax, lines_q.rd, lines_q.atb};
+  assign accept = lines_q.accept | (decide_q & cmp_q);
+  assign reject = lines_q.reject | (decide_q & ~cmp_q);
+  assign {pin_1, sfb_1, gfs_1, ssb1_1, ssb2_1, gsb1_1, gsb2_1} = channel1_lines;
+  assign {pin_2, sfb_2, gfs_2, ssb1_2, ssb2_2, gsb1_2, gsb2_2} = channel2_lines;
   assign sbpark = lines_q.sbpark;
 
   assign done     = done_q;

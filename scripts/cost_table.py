@@ -65,10 +65,14 @@ def to_seconds(word):
     return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
 
 
-def stop_time_us(deck_text):
+# A stop time written as an expression of the deck's parameters is taken from the stop_us that the
+# deck prints.
+def stop_time_us(deck_text, log_text):
     for line in spice_lines(deck_text):
         words = line.split()
         if words[0].lower() == ".tran":
+            if words[2].startswith("{"):
+                return figure(log_text, r"stop_us\s*=\s*([0-9.eE+-]+)", "stop_us")
             return to_seconds(words[2]) * 1e6
     return None
 
@@ -85,7 +89,7 @@ def read_run(folder):
     log = (folder / "run.log").read_text()
     cells = folder / "cells.spice"
     texts = [cells.read_text()] if cells.exists() else []
-    stop_us = stop_time_us(deck)
+    stop_us = stop_time_us(deck, log)
     run = {
         "devices": count_mos(texts + [deck]),
         "cycles": None,

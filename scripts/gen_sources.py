@@ -7,8 +7,11 @@ CLOCK_PERIOD_US = 5.0
 EDGE_US = 0.002
 POWERUP_END_US = 10.0
 POWERUP_STEP_US = 0.05
-SQUARE_START_US = 0.48
 SQUARE_PERIOD_US = 1.0
+# The supply bench steps VDDA during channel 1 of its second trim, from 687.5 to 792.5 us. Edges
+# outside that window would only cost time points, so the wave runs from 680.48 to 800.48 us.
+SQUARE_FROM_US = 680.48
+SQUARE_TO_US = 800.48
 
 
 def pwl(name, nodes, points):
@@ -38,10 +41,10 @@ def powerup():
     return points
 
 
-def square(stop_us):
+def square():
     points = [(0.0, 0)]
-    start = SQUARE_START_US
-    while start < stop_us:
+    start = SQUARE_FROM_US
+    while start < SQUARE_TO_US - SQUARE_PERIOD_US / 2:
         half = start + SQUARE_PERIOD_US / 2
         points += [(start, 0), (start + EDGE_US, 1), (half, 1), (half + EDGE_US, 0)]
         start += SQUARE_PERIOD_US
@@ -72,7 +75,8 @@ def main():
     square_text = (
         header
         + "\n* SQUARE WAVE ON VDDA, WITH AN EDGE 20 NS BEFORE EACH FALLING CLK EDGE, WHICH ENDS P1\n"
-        + pwl("Vsquare", "square 0", square(args.stop_us))
+        + f".param square_from={SQUARE_FROM_US}e-6 square_to={SQUARE_TO_US}e-6\n"
+        + pwl("Vsquare", "square 0", square())
         + "\n"
     )
     (args.output_dir / "clock.inc").write_text(clock_text)

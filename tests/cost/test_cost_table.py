@@ -40,6 +40,12 @@ class CostTableTest(unittest.TestCase):
         self.assertEqual(run["seconds"], 12.5)
         self.assertIn("| 400 |", self.row("angle"))
 
+    def test_stop_time_of_an_expression_from_the_log(self):
+        run = cost_table.read_run(make_run(self.root, "angle", "tt_1", "log_stop_printed.txt",
+                                           deck="deck_expression_tran.sp"))
+        self.assertEqual(run["cycles"], 20)
+        self.assertEqual(run["points"], 4000)
+
     # SPANS IN BOTH ORDERS
     def test_span_of_unequal_runs_in_either_order(self):
         make_run(self.root, "angle", "a_run", "log_short.txt")
@@ -68,6 +74,11 @@ class CostTableTest(unittest.TestCase):
 
     def test_garbled_stop_time_fails(self):
         make_run(self.root, "angle", "tt_1", "log_short.txt", deck="deck_garbled_tran.sp")
+        with self.assertRaises(cost_table.RunLogError):
+            cost_table.table(self.root)
+
+    def test_expression_without_printed_stop_fails(self):
+        make_run(self.root, "angle", "tt_1", "log_short.txt", deck="deck_expression_tran.sp")
         with self.assertRaises(cost_table.RunLogError):
             cost_table.table(self.root)
 

@@ -49,6 +49,8 @@ run_bench tb_ratrim_fsm "$root/tests/logic/tb_ratrim_fsm.sv"
 run_bench tb_ratrim_reset "$root/tests/logic/tb_ratrim_reset.sv"
 run_bench tb_ratrim_tester -DTESTER_ZERO_FIELD "$root/tests/logic/tb_ratrim_tester.sv" \
   "$root/rtl/ratrim_fsm_cosim.sv" "$root/benches/tester.v"
+run_bench tb_ratrim_tester_angle "$root/tests/logic/tb_ratrim_tester_angle.sv" \
+  "$root/rtl/ratrim_fsm_cosim.sv" "$root/benches/tester.v"
 
 echo "logic: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -14,16 +14,16 @@ module tb_ratrim_tester;
 
   wire [25:0] fsm_lines;
   wire [8:0]  fsm_state;
-  wire [25:0] tester_out;
+  wire [29:0] tester_out;
 
-  wire       rst_n    = tester_out[25];
-  wire       mode     = tester_out[24];
-  wire       start    = tester_out[23];
-  wire [8:0] trim1    = tester_out[22:14];
-  wire [8:0] trim2    = tester_out[13:5];
-  wire [1:0] test     = tester_out[4:3];
-  wire       field    = tester_out[2];
-  wire       finished = tester_out[1];
+  wire       rst_n    = tester_out[29];
+  wire       mode     = tester_out[28];
+  wire       start    = tester_out[27];
+  wire [8:0] trim1    = tester_out[26:18];
+  wire [8:0] trim2    = tester_out[17:9];
+  wire [1:0] test     = tester_out[8:7];
+  wire       field    = tester_out[6];
+  wire       finished = tester_out[5];
   wire       done     = fsm_state[8];
   wire       loadsb   = fsm_lines[22];
   wire       bload    = fsm_lines[19];
@@ -38,7 +38,7 @@ module tb_ratrim_tester;
 
   ratrim_bench_cosim top (
     .fsm_in     ({clkd, rst_n, mode, start, test, trim1, trim2, cmp}),
-    .tester_in  ({clk, fsm_state[8], fsm_state[0], fsm_state[7:1]}),
+    .tester_in  ({clk, fsm_state[8], fsm_state[0], fsm_state[7:1], 4'd0}),
     .fsm_lines  (fsm_lines),
     .fsm_state  (fsm_state),
     .tester_out (tester_out)
