@@ -32,7 +32,7 @@ done
 run_bench() {
   bench=$1
   shift
-  iverilog -g2012 -Wall -I "$root/rtl" -o "$build/$bench.vvp" "$@" "$root/rtl/ratrim_fsm.sv"
+  iverilog -g2012 -Wall -I "$root/rtl" -I "$root/tests/logic" -o "$build/$bench.vvp" "$@" "$root/rtl/ratrim_fsm.sv"
   vvp -n "$build/$bench.vvp" > "$build/$bench.log" 2>&1 || true
   cat "$build/$bench.log"
   summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$build/$bench.log" | tail -n 1 || true)

@@ -6,25 +6,10 @@ module tb_ratrim_tester;
   localparam real    PERIOD_NS = 5000.0;
   localparam real    CLKD_NS   = 150.0;    // clkd after clk rises
   localparam integer SEED      = 99;
+  localparam integer CONVERSIONS = 0;      // the zero-field sequence takes no count
 
-  // BENCH TOP
-  logic clk  = 1'b0;
-  logic clkd = 1'b0;
-  logic cmp  = 1'b0;
+  `include "tester_top.svh"
 
-  wire [25:0] fsm_lines;
-  wire [8:0]  fsm_state;
-  wire [29:0] tester_out;
-
-  wire       rst_n    = tester_out[29];
-  wire       mode     = tester_out[28];
-  wire       start    = tester_out[27];
-  wire [8:0] trim1    = tester_out[26:18];
-  wire [8:0] trim2    = tester_out[17:9];
-  wire [1:0] test     = tester_out[8:7];
-  wire       field    = tester_out[6];
-  wire       finished = tester_out[5];
-  wire       done     = fsm_state[8];
   wire       loadsb   = fsm_lines[22];
   wire       bload    = fsm_lines[19];
   wire       bout     = fsm_lines[18];
@@ -35,43 +20,6 @@ module tb_ratrim_tester;
   wire       gsb1_2   = fsm_lines[2];
   wire       sbpark   = fsm_lines[0];
   wire       p1_bus   = loadsb | bload | bout | atb | ssb1_1 | gsb1_1 | ssb1_2 | gsb1_2;
-
-  ratrim_bench_cosim top (
-    .fsm_in     ({clkd, rst_n, mode, start, test, trim1, trim2, cmp}),
-    .tester_in  ({clk, fsm_state[8], fsm_state[0], fsm_state[7:1], 4'd0}),
-    .fsm_lines  (fsm_lines),
-    .fsm_state  (fsm_state),
-    .tester_out (tester_out)
-  );
-
-  always begin
-    clk = 1'b1;
-    #(PERIOD_NS / 2.0) clk = 1'b0;
-    #(PERIOD_NS / 2.0);
-  end
-
-  always @(posedge clk) begin
-    #CLKD_NS clkd = 1'b1;
-    #1000 clkd = 1'b0;
-  end
-
-  // Comparator answers at random
-  integer seed = SEED;
-
-  always @(posedge clkd) #10 cmp = $random(seed);
-
-  // CHECKS
-  integer passed = 0;
-  integer failed = 0;
-
-  task automatic check(input logic condition, input string what);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %t: %s", $realtime, what);
-    end
-  endtask
 
   // FSM trim register after each run, and field while each run was busy
   logic [17:0] trimmed;
@@ -160,13 +108,6 @@ module tb_ratrim_tester;
           $sformatf("sbpark on in %0d of %0d cycles", parked_cycles, line_cycles));
 
     $display("%0d passed, %0d failed", passed, failed);
-    $finish;
-  end
-
-  initial begin
-    #(PERIOD_NS * 400);
-    $display("FAIL: tester never finished");
-    $display("%0d passed, %0d failed", passed, failed + 1);
     $finish;
   end
 

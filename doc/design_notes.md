@@ -289,3 +289,16 @@ schematic simulations at the typical corner unless a note says otherwise.
   moves them. The residual and supply benches run at trtol 1 now, where the supply runs go through at
   every corner. The cause at the clock edges is not removed yet, and the residual row stays listed in
   signoff/pending.
+- The angle deck started its code at 0 and read it at a fixed time, so a run that stopped with
+  'Timestep too small' before the conversion ended still printed code_error_lsb (1 LSB at fast in the
+  CI run of fcdf8fc). The deck now writes one line for the sequence and one for each conversion, and
+  scripts/angle_measure.py prints the figures only when the tester finished its sequence and every
+  conversion reported a code, at the angle that was set, after the one before. Its tests include a
+  stopped run, a missing conversion, a repeated measure and a garbled line, each of which must fail.
+- The angle rows now run one trim and then a conversion at each angle in turn. The first cut of the
+  deck read the fuse lines 1 us after the trim's done rose and printed trim codes of 0. The tester
+  samples done on the falling clk edge and returns the fuses there, 2.5 us later. The deck now reads
+  them as the first conversion starts (demo run, tt, aad7b1e).
+- scripts/cost_table.py took the stop time from the .tran card and failed on the angle deck's stop
+  time, which is an expression of the number of conversions. The deck prints stop_us, and the table
+  takes it from the log when the card holds an expression.
