@@ -23,7 +23,7 @@ Vsquare square 0 0
 .save v(finished_o) i(vatb) v(isens1) v(isens2)
 .options method=gear reltol=1e-4 klu
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-.tran 100n 1010u 0 50n uic
+.tran 100n 1020u 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.

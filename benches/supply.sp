@@ -25,7 +25,7 @@ Vtheta theta 0 {theta_deg}
 .save v(ripple_o) v(finished_o) i(vatb)
 .options method=gear reltol=1e-4 klu
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-.tran 100n 1355u 0 50n uic
+.tran 100n 1365u 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
