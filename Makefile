@@ -66,7 +66,7 @@ signoff: cosim extracted
 
 # Block benches once at the crossings of the ranges, outside CI
 CROSSINGS := slow_hot_bcs fast_cold_wcs fast_hot_wcs
-CROSSING_BENCHES := stability comparator radix swdrv clockgen bias
+CROSSING_BENCHES := stability comparator comparator_decision radix swdrv clockgen bias
 
 crossings: cosim
 	status=0; \

@@ -10,7 +10,7 @@ ratrim clockgen: non-overlap gaps, clkd placement and phase edges
 .include ../cells/clockgen.spice
 
 * DEVICE UNDER TEST
-XCG clk p1 p1b p2 p2b clkd vdda vddq vddd 0 clockgen
+XCG clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
 
 * SWITCH-GATE SUPPLY MODEL
 vqm vdda vq0 0

@@ -23,7 +23,7 @@ XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
 Vst iref_st 0 1
 
 * DEVICE UNDER TEST
-Xdut x x y pre preb p2 p2b cmp vbp vbpc vddac vddq vddd 0 comparator
+Xdut x x y pre preb strobe cmp vbp vbpc vddac vddq vddd 0 comparator
 Ccmp cmp 0 10f
 
 * COPIER A ON THE READ PATH
@@ -41,14 +41,15 @@ XR gr gr gr 0 0 vbp vbpc vbnc vdda 0 copier
 * PHASES
 Vp1 p1s 0 pulse(0 {vdd} 0.3u 10n 10n 2.19u 5u)
 Vp1b p1bs 0 pulse({vdd} 0 0.3u 10n 10n 2.19u 5u)
-Vp2 p2s 0 pulse(0 {vdd} 2.8u 10n 10n 2.19u 5u)
-Vp2b p2bs 0 pulse({vdd} 0 2.8u 10n 10n 2.19u 5u)
+* The latch strobe is high with p2 and stays high for the first 0.2 us, so every latch starts in
+* reset and the operating point is unique.
+Vstrobe strobes 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0 2.8u 0 2.81u {vdd} 5u {vdd} 5.01u 0 7.8u 0 7.81u {vdd}
++ 10u {vdd} 10.01u 0)
+Rstrobe strobes strobe 1k
 Vpre pres 0 pulse({vdd} 0 2.8u 10n 10n 2.19u 5u)
 Vpreb prebs 0 pulse(0 {vdd} 2.8u 10n 10n 2.19u 5u)
 Rp1 p1s p1 1k
 Rp1b p1bs p1b 1k
-Rp2 p2s p2 1k
-Rp2b p2bs p2b 1k
 Rpre pres pre 1k
 Rpreb prebs preb 1k
 
@@ -63,7 +64,7 @@ Iin gr 0 pwl(0 {ilarge} 5.05u {ilarge} 5.06u {iin})
 Iref2 vdda iref2 1u
 XBIAS2 iref2 vbp2 vbpc2 vbnc2 iref_st2 vddq2 vdda 0 bias
 Vst2 iref_st2 0 1
-Xdut2 x2 x2 y2 pre preb p2 p2b cmp2 vbp2 vbpc2 vdda vddq2 vdig 0 comparator
+Xdut2 x2 x2 y2 pre preb strobe cmp2 vbp2 vbpc2 vdda vddq2 vdig 0 comparator
 Ccmp2 cmp2 0 10f
 XSI pin sbus2 pinsel pinselb 0 sfbb sel selb ssb ssbb sel selb vbp2 vbpc2 vbnc2 vdda 0 sensif
 XMRD2 sbus2 preb x2 0 sg13_hv_nmos w=1u l=0.45u
@@ -96,7 +97,6 @@ set num_threads=1
 let vth = vdig/2
 let flip = vector(2)
 let ok = vector(2)
-let margin = vector(2)
 let supply = vector(2)
 let parked = vector(2)
 let park_step = vector(2)
@@ -164,7 +164,6 @@ while k < 2
   meas tran vfirst find v(cmp) at=5.1u
   meas tran vcmp find v(cmp) at=10.1u
   meas tran vgap find v(cmp) at=10.28u
-  meas tran tlast when v(cmp)=vth cross=last from=7.8u to=10u
   meas tran iavg avg i(Vca) from=5u to=10u
   meas tran idig avg i(Vcd) from=5u to=10u
   let ok[k] = 0
@@ -185,7 +184,6 @@ while k < 2
       end
     end
   end
-  let margin[k] = 10u - tlast
   let supply[k] = iavg + idig
   let k = k + 1
 end
@@ -194,7 +192,6 @@ end
 let offset_na = 1e9*(flip[0] + flip[1])/2
 let hysteresis_na = 1e9*(flip[1] - flip[0])
 let resolved = ok[0]*ok[1]
-let margin_ns = 1e9*vecmin(margin)
 let current_ua = 1e6*vecmax(supply)
 let parked_offset_pos_na = 1e9*parked[0]
 let parked_offset_neg_na = 1e9*parked[1]
@@ -209,7 +206,6 @@ echo "park_step_pos_mv = $&park_step_pos_mv"
 echo "park_step_neg_mv = $&park_step_neg_mv"
 echo "hysteresis_na = $&hysteresis_na"
 echo "resolved = $&resolved"
-echo "margin_ns = $&margin_ns"
 echo "current_ua = $&current_ua"
 
 * COST OF THE RUN

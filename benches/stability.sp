@@ -43,7 +43,7 @@ Vg1 g_1 0 1.5
 
 * COMPARATOR PRECHARGE LOOP
 * Broken between x and the input gates xg. x carries the idle bus that is parked on it in p1.
-XCMP x_c xg_c y_c vddq 0 0 vddq cmp_c vbp vbpc vdda vddq vddd 0 comparator
+XCMP x_c xg_c y_c vddq 0 vddq cmp_c vbp vbpc vdda vddq vddd 0 comparator
 XWX x_c 0 cparasitic c=100f
 LC x_c xg_c 1e9
 CC xg_c inj_c 1

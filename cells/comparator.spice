@@ -1,4 +1,4 @@
-.subckt comparator x xg y pre preb p2 p2b cmp vbp vbpc vdda vddq vddd vss
+.subckt comparator x xg y pre preb clkhb cmp vbp vbpc vdda vddq vddd vss
 
 * INTEGRATOR ON X
 XMJ1 j1 vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=4
@@ -18,29 +18,32 @@ XMJ2 z vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=2
 XMN2 z y vss vss sg13_hv_nmos w=0.5u l=27u $ trips at the precharged y with 0.5 uA
 XMK2 z vddd vss vdda sg13_hv_pmos w=0.5u l=0.45u
 
-* THIRD STAGE
-* After a small input z can settle near 0.3 V, where an inverter on vddd is in weak inversion at
-* -40 C and its output creeps. This stage swings the decision fully to vdda first, and its load takes
-* its gate from vddd, so the swing kicks no bias line.
-XMN7 full z vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMP7 full vddd vdda vdda sg13_hv_pmos w=0.3u l=20u $ 0.4 to 0.5 uA while z is high
-
-* BUFFERS ON VDDD
-XMP3 level full vddd vddd sg13_hv_pmos w=0.5u l=0.45u
-XMN3 level full vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMP8 zb level vddd vddd sg13_hv_pmos w=0.5u l=0.45u
-XMN8 zb level vss vss sg13_hv_nmos w=0.5u l=0.45u
-
 * LATCH
-* The pass gate takes zb from the buffers, so the latch takes no charge from the second stage, and a
-* weak inverter from cmp holds the latch node outside p2, so no node of the latch floats.
-XMN4 hold p2 zb vss sg13_hv_nmos w=0.3u l=0.45u
-XMP4 hold p2b zb vddd sg13_hv_pmos w=0.3u l=0.45u
-XMP6 hold cmp vddd vddd sg13_hv_pmos w=0.3u l=20u $ keeper, weak, because the pass gate from zb is itself weak at 1.08 V and -40 C
-XMN6 hold cmp vss vss sg13_hv_nmos w=0.3u l=20u
+* z can settle anywhere after a small input, so a latch regenerates the decision from it. The clock
+* generator's clkhb resets it while clk is low and starts it as clk rises, three stages before p2
+* falls and clkd rises, and it holds through p1. The reference is vddd, a supply, so the latch kicks
+* no bias line.
+XMT tail clkhb vdda vdda sg13_hv_pmos w=1u l=0.45u
+XMA inner_a z tail vdda sg13_hv_pmos w=0.5u l=0.45u
+XMB inner_b vddd tail vdda sg13_hv_pmos w=0.5u l=0.45u
+XMPA out_a out_b inner_a vdda sg13_hv_pmos w=0.5u l=0.45u
+XMPB out_b out_a inner_b vdda sg13_hv_pmos w=0.5u l=0.45u
+XMNA out_a out_b vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMNB out_b out_a vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMSA out_a clkhb vss vss sg13_hv_nmos w=0.3u l=0.45u
+XMSB out_b clkhb vss vss sg13_hv_nmos w=0.3u l=0.45u
+XWTAIL tail vss cparasitic c=1f $ local wiring estimates, alike on both sides
+XWINA inner_a vss cparasitic c=1f
+XWINB inner_b vss cparasitic c=1f
+XWOUTA out_a vss cparasitic c=2f
+XWOUTB out_b vss cparasitic c=2f
 
 * OUTPUT
-XMP5 cmp hold vddd vddd sg13_hv_pmos w=2u l=0.45u
-XMN5 cmp hold vss vss sg13_hv_nmos w=1u l=0.45u
+* The output inverter is several times the latch's own capacitance, so a twin on out_b keeps the two
+* sides alike. Without it out_b won every decision.
+XMP5 cmp out_a vddd vddd sg13_hv_pmos w=2u l=0.45u
+XMN5 cmp out_a vss vss sg13_hv_nmos w=1u l=0.45u
+XMP6 twin out_b vddd vddd sg13_hv_pmos w=2u l=0.45u
+XMN6 twin out_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 .ends comparator

@@ -2,12 +2,12 @@
 
 * BIAS AND CLOCK
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda vss bias
-XCLK clk p1 p1b p2 p2b clkd vdda vddq vddd vss clockgen
+XCLK clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd vss clockgen
 
 * CONVERTER
 XST w sbus iref_st split splitb step stepb loadref loadrefb loadsb loadsbb p2 vbp vbpc vbnc vdda vss staircase
 XACC w sbus step stepb accept acceptb reject bload bloadb bout ax axb p2 vbp vbpc vbnc vdda vss accumulator
-XCMP x x y rdb rd p2 p2b cmp vbp vbpc vdda vddq vddd vss comparator
+XCMP x x y rdb rd clkhb cmp vbp vbpc vdda vddq vddd vss comparator
 
 * SENSOR INTERFACES
 XSI1 isens1 sbus pin_1 pin_1b sfb_1 sfb_1b gfs_1 gfs_1b ssb_1 ssb_1b gsb_1 gsb_1b vbp vbpc vbnc vdda vss sensif
@@ -47,6 +47,7 @@ XD_gsb_2 en_gsb1_2 en_gsb2_2 p1 p2 p1b p2b gsb_2 gsb_2b vddq vss swdrv2
 * wiring from their extracted layout.
 XWSB sbus vss cparasitic c=80f $ bus across both sensor interfaces, the accumulator and the staircase
 XWX x vss cparasitic c=20f
+XWCLKHB clkhb vss cparasitic c=10f $ latch strobe from the clock generator
 * The bias lines run between wires of their own rail, as in the drawn blocks, so only a few fF of their
 * route reach the opposite rail, where a supply step would kick them.
 XWVBP vbp vdda cparasitic c=30f

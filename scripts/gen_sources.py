@@ -56,7 +56,7 @@ def square():
 # the delay of the pulse, and the same deck with a PWL clock ran through.
 def main():
     parser = argparse.ArgumentParser(description="Writes the clock, power-up and square-wave sources of the benches.")
-    parser.add_argument("--stop-us", type=float, default=1400.0)
+    parser.add_argument("--stop-us", type=float, default=3300.0)
     parser.add_argument("--output-dir", type=Path, default=Path(__file__).resolve().parent.parent / "benches")
     args = parser.parse_args()
 

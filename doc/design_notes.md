@@ -265,6 +265,24 @@ schematic simulations at the typical corner unless a note says otherwise.
   input inverter barely turns its pull-down on, and clkh, which had risen with VDDA, fell back through
   mid-rail. The same deck with another stop time or a breakpoint there ran through. The level shifter
   has no defined state in the ramp, and giving it one is not done yet.
+- The clock generator's level shifter is now its non-overlap latch. clk and clkb pull clkhb and clkh
+  down directly, and each node is pulled up only through a 0.3 by 11 um device gated by the other
+  phase line, so p2 falls three stages after clk instead of five and p1 rises six stages after it
+  instead of eight. The 1.08 V pull-downs fight the weak device only during a gap, and vdda no longer
+  feeds the block. The first 120 us of the angle deck at tt and 44 degrees (schematic, KLU) took
+  10,560 time points instead of 11,351, 7.0% fewer, with 81.5 s of CPU against 88.7 s in a pair of
+  runs side by side. Both gaps grew by 0.6 to 1.2 ns, clkd now leads p1 by 0.5 to 1.1 ns more in the
+  swdrv bench, and no late margin shrank (see Timing of the FSM lines). The p1b and p2b falls in the
+  clockgen bench are 0.2 to 0.45 ns slower, since the weak ramp is slower. The residual deck that
+  stopped in the supply ramp has not been rerun with this clock generator.
+- With the weak device 10 um long the prefix took 10,479 points, but the gap at tt came out 0.06 ns
+  shorter than before. Keepers of 0.3 by 2 um from clkh and clkhb to VDDQ, gated by p1b and p2b,
+  cut the slow tails but spent the points again on the snap (10,472), and the late margin at tt fell
+  to 1.43 ns. Wider latch pull-downs, 4 um pull-ups on p1b and p2b and 3 um pull-downs on p1 and p2
+  brought clkd 4 ns forward, but the sharper edges took the points that the shorter cluster saved
+  (10,515). In these profiles a transition costs about the same number of points whatever its speed,
+  so only fewer transitions in series help. What is left after a clk edge is the clk ramp with the
+  falling phase, clkd and the FSM lines, then after the gap the rising phase and the switch drivers.
 
 ## Benches
 
