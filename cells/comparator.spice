@@ -20,7 +20,7 @@ XMK2 z vddd vss vdda sg13_hv_pmos w=0.5u l=0.45u
 
 * LATCH
 * z can settle anywhere after a small input, so a latch regenerates the decision from it. The clock
-* generator's clkhb resets it while clk is low and starts it as clk rises, three stages before p2
+* generator's clkhb resets it while clk is low and starts it as clk rises, four stages before p2
 * falls and clkd rises, and it holds through p1. The reference is vddd, a supply, so the latch kicks
 * no bias line.
 XMT tail clkhb vdda vdda sg13_hv_pmos w=1u l=0.45u

@@ -6,7 +6,7 @@ requirements and the plan. They worked concrete cases through it by reading and 
 simulation, and reported only faults that they could show. The plan was fixed after each review, and no
 limit was eased. A second review of the plan added cases S1 to S3, and a review of the first whole circuit (its
 benches rerun on clean clones, and its netlists and FSM read against the specification) added B1 to
-B10. The table keeps each finding, its severity, the fix, and the test or run that covers it. Where the
+B10, and a review of the circuit with the staircase and the accumulator drawn added C1 to C8. The table keeps each finding, its severity, the fix, and the test or run that covers it. Where the
 covering run does not exist yet or its row is not met, the item is listed in signoff/pending.
 
 .. list-table::
@@ -192,3 +192,27 @@ covering run does not exist yet or its row is not met, the item is listed in sig
      - The sources of C2 and C3 and the reference mirror of the bias have four times their area. The
        radix bench prints the first weight and the range of eight weights.
      - radix bench first_weight_ua and range_ua, residual_offset with mismatch at slow
+   * - C1
+     - A read of a fraction of a nA after a large opposite one left the comparator's third stage at a
+       mid level at the end of p2, and three FSM flops with different cones took cmp, so the code
+       could record a decision that the copiers did not make. Both fast angle runs stopped there.
+     - a wrong trim or angle on silicon, and the fast angle row blocked
+     - A StrongARM latch on z against vddd, strobed by the clock generator's clkhb four stages
+       before clkd, regenerates the decision and holds it through p1. One FSM flop takes cmp, and
+       every use is decoded from it (doc/timing.md). The decision bench finds the band in which cmp
+       is not settled 1 ns before clkd narrower than its 0.002 nA bracket at tt, slow and fast.
+     - project row comparator_decision_band at every corner, angle_error_corners at fast
+   * - C3
+     - Rows met in earlier CI runs (angle_error_corners, supply_step) were listed in signoff/pending
+       when they regressed, and the wildcard also excused the corners that passed.
+     - hides regressions
+     - No row that was met is listed. residual_offset stays listed for its slow sample 2, and the
+       project row residual_offset_tt_fast holds its typical and fast runs.
+     - CI fails when a met row is missed
+   * - C4
+     - The angle deck started its code at 0 and printed code_error_lsb from a run that had stopped.
+     - a stopped run can print a pass
+     - scripts/angle_measure.py prints the figures only when the tester finished and every conversion
+       reported its code at the angle that was set. Its tests give a stopped run, a missing
+       conversion, a repeated measure and a garbled line, each of which must fail.
+     - tests/measure/test_angle_measure.py in make test

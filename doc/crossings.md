@@ -24,8 +24,7 @@ signoff sim tests/crossings/crossings.toml BENCH --corner CROSSING --samples 0
 
 Every figure below is from the schematic, without mismatch, on the circuit of the commit that adds
 this page, except the comparator's, which are from the circuit of d0c06c5 (full-swing third stage,
-park load of S and G, 1.8 um dummy on pre), and the swdrv and clockgen rows, which are from the clock
-generator whose level shifter is its non-overlap latch. The last column holds the same bench at tt, slow and fast, run the same way. The
+park load of S and G, 1.8 um dummy on pre). The last column holds the same bench at tt, slow and fast, run the same way. The
 whole-circuit benches (angle, residual, supply) were not run at the crossings.
 
 ## Results
@@ -41,12 +40,12 @@ whole-circuit benches (angle, residual, supply) were not run at the crossings.
 | radix | b_fit | 1.0005 | 0.9997 | 1.0026 | | within 0.3% of 1 |
 | radix | transfer_offset_na | 1.75 | 0.21 | 5.57 | | |
 | radix | range_ua | 0.693 | 0.701 | 0.692 | | at least 0.645 |
-| swdrv | delay_ns (line or phase to sw) | 6.67 | 2.54 | 3.45 | 2.99, 5.92, 2.34 | at most 60 |
-| swdrv | late_margin_ns | 2.54 | 1.40 | 1.83 | 1.55, 2.48, 1.36 | |
-| swdrv | line_budget_ns | 12.56 | 6.39 | 11.19 | 7.72, 7.33, 9.41 | |
-| clockgen | gap_ns | 15.22 | 7.99 | 13.03 | 9.51, 9.50, 10.62 | |
-| clockgen | clkd_before_p1_ns | 13.55 | 6.93 | 12.12 | 8.48, 7.39, 10.06 | |
-| clockgen | clkd_after_p2_ns | 1.68 | 1.07 | 0.92 | 1.05, 2.11, 0.55 | |
+| swdrv | delay_ns (line or phase to sw) | 6.68 | 2.55 | 3.45 | 2.99, 5.93, 2.37 | at most 60 |
+| swdrv | late_margin_ns | 2.49 | 1.35 | 1.80 | 1.49, 2.44, 1.26 | |
+| swdrv | line_budget_ns | 11.49 | 5.81 | 10.25 | 7.04, 6.69, 8.22 | |
+| clockgen | gap_ns | 14.07 | 7.38 | 12.03 | 8.80, 8.81, 9.80 | |
+| clockgen | clkd_before_p1_ns | 12.39 | 6.33 | 11.10 | 7.77, 6.71, 9.25 | |
+| clockgen | clkd_after_p2_ns | 1.69 | 1.07 | 0.92 | 1.05, 2.10, 0.55 | |
 | bias | j_ua_per_um | 0.242 | 0.259 | 0.244 | | |
 | bias | cascode saturation margin (V) | 0.340 | 0.241 | 0.147 | | |
 | bias | memory saturation margin (V) | 0.301 | 0.436 | 0.384 | | |
@@ -68,4 +67,4 @@ The stability figures at tt, slow and fast are from the sign-off run of the same
   which trim and replay cancel.
 
 The switch drivers and the clock generator work at all three crossings. The smallest line budget of
-the FSM, 6.4 ns, is at B, where the clock generator's gap is shortest (see Timing of the FSM lines).
+the FSM, 5.8 ns, is at B, where the clock generator's gap is shortest (see Timing of the FSM lines).

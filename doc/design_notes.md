@@ -145,6 +145,33 @@ schematic simulations at the typical corner unless a note says otherwise.
   level only moves the crawl to the next stage. The decision needs a latch that regenerates from
   whatever z holds when the read ends, and it is not built yet.
 
+- The chain after z (third stage, two inverters, pass gate and keeper) was replaced by a latch that
+  regenerates. It is a StrongARM latch on VDDA with PMOS inputs on z and on vddd, reset while clkhb
+  is high and started as clkhb falls at the rising clk edge, and one VDDD inverter on its output
+  drives cmp. The comparator has 24 devices against 23 and draws 1.54 to 1.56 uA against about
+  2.0 uA, since the third stage's load is gone. The comparator bench reads an offset of -0.15,
+  0.20 and -0.23 nA and a parked read of 1.49, 0.58 and 0.82 nA at tt, slow and fast (schematic,
+  d8603bc).
+- A latch strobed as p2 falls settled cmp only 0.75 to 1.13 ns before clkd at fast, because clkd
+  follows p2 through one VDDD inverter. Strobing from p2b through a local inverter left about 2 ns at
+  fast. clkhb falls four stages before p2, and the bench now finds cmp settled 1.09 to 3.06 ns
+  before clkd even at the edge of the undecided band.
+- The first latch took cmp from out_a alone. The output inverter is several times the latch's own
+  capacitance, so out_b rose first in every run and cmp read high whatever z held. A twin inverter
+  on out_b balances the two sides.
+- A latch that compared y with x, which the precharge makes equal, moved the read offset by +1.0 nA
+  at slow and +2.6 nA at fast, because the precharge switch's charge on y then counts directly. The
+  latch compares z, behind the second stage's gain, with vddd.
+- One of the 22 runs of the comparator bench at tt stopped with 'Timestep too small' at the strobe.
+  The latch nodes had no capacitance beyond their devices. They carry local wiring estimates of 1 and
+  2 fF now, and the bench ran through at all three corners.
+- The decision bench needs the clock generator and the read driver, whose latches, with x reading in
+  p2, give the operating point no unique solution (gmin and source stepping failed in every run
+  at tt). It is a deck of its own that starts from discharged nodes with ramped supplies. With the
+  real driver's edges the small read flips at 3.0, 1.9 and 4.6 nA at tt, slow and fast, against
+  -0.15 to 0.20 nA with the comparator bench's 10 ns phase edges, so the read's charge step depends
+  on the edges. The residual bench, which uses the macro's drivers, measures what reaches the trim.
+
 ## Sequencing and the bus
 
 - The bus sbus floats whenever no transfer uses it, and a read started from wherever the last read had
@@ -265,17 +292,22 @@ schematic simulations at the typical corner unless a note says otherwise.
   input inverter barely turns its pull-down on, and clkh, which had risen with VDDA, fell back through
   mid-rail. The same deck with another stop time or a breakpoint there ran through. The level shifter
   has no defined state in the ramp, and giving it one is not done yet.
-- The clock generator's level shifter is now its non-overlap latch. clk and clkb pull clkhb and clkh
-  down directly, and each node is pulled up only through a 0.3 by 11 um device gated by the other
+- We tried a clock generator whose level shifter is its non-overlap latch. clk and clkb pull clkhb
+  and clkh down directly, and each node is pulled up only through a 0.3 by 11 um device gated by the other
   phase line, so p2 falls three stages after clk instead of five and p1 rises six stages after it
   instead of eight. The 1.08 V pull-downs fight the weak device only during a gap, and vdda no longer
-  feeds the block. The first 120 us of the angle deck at tt and 44 degrees (schematic, KLU) took
+  feeds the block. The first 120 us of the angle deck of 35ca0e7 at tt and 44 degrees (hand runs, extracted blocks, KLU) took
   10,560 time points instead of 11,351, 7.0% fewer, with 81.5 s of CPU against 88.7 s in a pair of
-  runs side by side. Both gaps grew by 0.6 to 1.2 ns, clkd now leads p1 by 0.5 to 1.1 ns more in the
+  runs side by side. Both gaps grew by 0.6 to 1.2 ns, clkd led p1 by 0.5 to 1.1 ns more in the
   swdrv bench, and no late margin shrank (see Timing of the FSM lines). The p1b and p2b falls in the
-  clockgen bench are 0.2 to 0.45 ns slower, since the weak ramp is slower. The residual deck that
-  stopped in the supply ramp has not been rerun with this clock generator.
-- With the weak device 10 um long the prefix took 10,479 points, but the gap at tt came out 0.06 ns
+  clockgen bench are 0.2 to 0.45 ns slower, since the weak ramp is slower. It was not kept. In the
+  radix bench at slow, mismatch sample 1 stopped with 'Timestep too small' at 5.06 us, while clk is
+  held low and VDDQ still settles, where clkhb rises only through the weak device (d8603bc, hand run
+  with the drawn blocks). The clock generator with its own level shifter ran all fifteen radix runs
+  in the CI runs of fcdf8fc and 35ca0e7, so it stays, with clkhb brought out for the comparator's
+  latch. The residual run of slow mismatch sample 2 went through with the tried cell (7.40 nA in the
+  2-core CI run of d8603bc), where it stops in the supply ramp with the kept one (design review C7).
+- In that cell, with the weak device 10 um long the prefix took 10,479 points, but the gap at tt came out 0.06 ns
   shorter than before. Keepers of 0.3 by 2 um from clkh and clkhb to VDDQ, gated by p1b and p2b,
   cut the slow tails but spent the points again on the snap (10,472), and the late margin at tt fell
   to 1.43 ns. Wider latch pull-downs, 4 um pull-ups on p1b and p2b and 3 um pull-downs on p1 and p2
@@ -285,6 +317,20 @@ schematic simulations at the typical corner unless a note says otherwise.
   falling phase, clkd and the FSM lines, then after the gap the rising phase and the switch drivers.
 
 ## Benches
+
+- `.options klu` cut a supply run at tt from 1,020 s to 942 s with the same 128,400 time points, and
+  its figures agree to 0.004 nA (clean reads 4.6452 and 4.6458 nA, shift 0.0012 and 0.0047 nA,
+  hand runs of the supply deck of 525b97b at tt, extracted blocks). The whole-circuit decks use it.
+  In the radix, staircase and accumulator decks it saved no time (49, 27 and 39 s either way) and
+  moved no figure by more than 0.003 nA, so they keep the default solver. KLU breaks .noise, and the
+  stability bench is an AC analysis, so it keeps the default too.
+- The supply bench's square wave had edges over the whole run at zero amplitude outside the stepped
+  channel, about 100 of the 577 time points a cycle. The wave now has edges only from 685.48 to
+  805.48 us, around the stepped window of 692.5 to 797.5 us, and the deck refuses its figure if the
+  stepped window lies outside it. A supply run at tt then took 475 points a cycle.
+- The clock source ended at 1,400 us, so the angle run with nine conversions stopped clocking in its
+  fourth conversion, and scripts/angle_measure.py refused it (finished 0). The source now runs to
+  3,300 us.
 
 - In the supply bench the stepped trim can land on the clean trim's code, and the shift is then
   0.0001 to 0.0005 nA (tt and fast in the CI run of fcdf8fc, 3.97 nA at slow). signoff took a figure that

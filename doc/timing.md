@@ -44,34 +44,59 @@ ns, so we take the figure that the swdrv bench measures on its own clock generat
 
 | corner | clkd before p1, clockgen bench (ns) | clkd before p1, swdrv bench (ns) | late margin (ns) | budget for the FSM lines (ns) |
 |---|---|---|---|---|
-| tt (tt, 27 C, 3.3 V, VDDD 1.2 V) | 8.48 | 6.17 | 1.55 | 7.72 |
-| slow (ss, -40 C, 3.0 V, VDDD 1.08 V) | 7.39 | 4.85 | 2.48 | 7.33 |
-| fast (ff, 125 C, 3.6 V, VDDD 1.32 V) | 10.06 | 8.05 | 1.36 | 9.41 |
-| crossing A (ss, 125 C, 3.0 V, VDDD 1.08 V, passives bcs) | 13.55 | 10.01 | 2.54 | 12.56 |
-| crossing B (ff, -40 C, 3.0 V, VDDD 1.08 V, passives wcs) | 6.93 | 4.99 | 1.40 | 6.39 |
-| crossing C (ff, 125 C, 3.0 V, VDDD 1.08 V, passives wcs) | 12.12 | 9.36 | 1.83 | 11.19 |
+| tt (tt, 27 C, 3.3 V, VDDD 1.2 V) | 7.77 | 5.55 | 1.49 | 7.04 |
+| slow (ss, -40 C, 3.0 V, VDDD 1.08 V) | 6.71 | 4.25 | 2.44 | 6.69 |
+| fast (ff, 125 C, 3.6 V, VDDD 1.32 V) | 9.25 | 6.96 | 1.26 | 8.22 |
+| crossing A (ss, 125 C, 3.0 V, VDDD 1.08 V, passives bcs) | 12.39 | 9.00 | 2.49 | 11.49 |
+| crossing B (ff, -40 C, 3.0 V, VDDD 1.08 V, passives wcs) | 6.33 | 4.45 | 1.35 | 5.81 |
+| crossing C (ff, 125 C, 3.0 V, VDDD 1.08 V, passives wcs) | 11.10 | 8.45 | 1.80 | 10.25 |
 
 Every figure is from a schematic run of one bench at one corner: the first column from the clockgen
 bench, the others from the swdrv bench, which prints `clkd_before_p1_ns`, `late_margin_ns` and
 `line_budget_ns`. Both benches were run with `signoff sim tests/crossings/crossings.toml BENCH --corner
 NAME`, without mismatch and with the simulator options of the sign-off configuration.
 
-At the slow corner the FSM's clock tree, clock-to-output delay, output drive and wiring may take 7.3 ns
-from clkd to each line. The smallest budget of the six runs is 6.4 ns, at crossing B, where the hv
+At the slow corner the FSM's clock tree, clock-to-output delay, output drive and wiring may take 6.7 ns
+from clkd to each line. The smallest budget of the six runs is 5.8 ns, at crossing B, where the hv
 devices are fast and cold and the clock generator's gap is shortest.
 
 The advance of clkd on p1 depends on a few femtofarads inside the clock generator, whose gap is set by
-a weak pull-up. With 1 fF (cshunt) on every node, runs of both benches read it 0.5 to 1.1 ns longer (clock generator
-with a separate level shifter; not rerun since).
+a weak pull-up. With 1 fF (cshunt) on every node, runs of both benches read it 0.5 to 1.1 ns longer.
 We take the slow Liberty of the standard cells (1.08 V, 125 C) as the FSM's slowest condition, and
 the flow must hold every FSM output to 5.5 ns from the clkd pin at its slow corner, with the clock tree
-propagated, which leaves 0.9 ns below the smallest budget. Note that a heavier clkd net than the 50 fF
+propagated, which leaves 0.3 ns below the smallest budget. Note that a heavier clkd net than the 50 fF
 of both benches raises clkd later and shortens its advance on p1.
+
+## The comparator decision
+
+The FSM takes cmp in one flop at clkd, and every use of a read (code bit, accept and reject, signs,
+ratio bits) is decoded from that flop. Accept and reject in the bit cycles, the read polarity of
+channel 2 in ratio cycle 2 and the choice of the larger channel in ratio cycle 3 follow a read at
+once, so they leave the FSM through an AND-OR gate after the cmp flop and a registered enable. That
+gate sits inside the 5.5 ns that the flow allows from clkd to each line.
+
+The comparator's latch is reset while clk is low and regenerates as clk rises, on clkhb from the
+clock generator, four stages before p2 falls and clkd rises. It holds the decision through p1, so
+cmp changes only within a few ns before each clkd edge. The comparator_decision bench drives the
+comparator from the clock generator and a read driver, finds the flip point of a small read after
+-0.7 and +0.7 uA to 0.002 nA, and counts a read as decided when cmp stays within 10% of a rail over
+the last 1 ns before clkd. The slow Liberty of the standard cells (1.08 V, 125 C) gives the flop a
+setup time of at most 0.84 ns over its slew tables (sg13g2_dfrbp_1), so 1 ns covers it.
+
+| corner | input band not decided 1 ns before clkd (nA) | cmp settled before clkd at the band's edges (ns) |
+|---|---|---|
+| tt | below 0.002 | 1.43 |
+| slow | below 0.002 | 3.06 |
+| fast | below 0.002 | 1.09 |
+
+These are schematic runs of `signoff sim signoff/ratrim.toml comparator_decision` at each corner
+(d8603bc). An input further from the flip point settles sooner. The flow should take cmp as an input
+that arrives 1 ns before the clkd pin, as seen at the comparator, and holds until the next clk rise.
 
 ## Not covered
 
 - A line that changes too early. A p2 line that changes on clkd meets p2 already below 10% of VDDQ,
-  since clkd rises 0.55 to 2.1 ns after p2 falls there (clockgen bench, all six corners), but no driver
+  since clkd rises 0.56 to 2.1 ns after p2 falls there (clockgen bench, all six corners), but no driver
   bench runs that case.
 - Extracted wiring, wire load on p1b and p2b, and line edges other than 1 ns through 2 kOhm.
 - Mismatch between drivers. Every run is without it.
