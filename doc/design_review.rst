@@ -206,8 +206,9 @@ covering run does not exist yet or its row is not met, the item is listed in sig
      - Rows met in earlier CI runs (angle_error_corners, supply_step) were listed in signoff/pending
        when they regressed, and the wildcard also excused the corners that passed.
      - hides regressions
-     - No row that was met is listed. residual_offset stays listed for its slow sample 2, and the
-       project row residual_offset_tt_fast holds its typical and fast runs.
+     - No row that was met is listed. residual_offset, whose slow sample 2 had stopped in the
+       supply ramp, reads 2.5 to 10.5 nA at every corner and sample (residual, 4b1e0b2) and is
+       no longer listed.
      - CI fails when a met row is missed
    * - C4
      - The angle deck started its code at 0 and printed code_error_lsb from a run that had stopped.

@@ -26,7 +26,8 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 - Staircase generator of three copiers, with C2 and C3 of 13 and 12 unit fingers (a = 0.52).
 - Offset trim of each channel to 8 bits plus sign, shifted out on trim_sdo and replayed from fuses.
 - Ratiometric five-step conversion inside the octant and a 32-entry table to the four LSBs.
-- Comparator with a replica trip point and an auto-zeroed integrating stage.
+- Comparator with a replica trip point, an auto-zeroed integrating stage and a latch that regenerates
+  each decision before the FSM takes it in a single flop.
 - Switch drivers on VDDQ, an RC-filtered copy of VDDA, with every copier sampling at a p1 end.
 
 ## Results
@@ -40,23 +41,24 @@ below). The rows that are not met or not run yet are listed in signoff/pending.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees | at most 1 LSB | 0 LSB at each, except 1 LSB at 62 degrees | angle, tt, fcdf8fc | extracted blocks |
-| angle code error at 3 and 133 degrees | at most 1 LSB | 0 LSB at each (tt, slow); both fast runs stop with 'Timestep too small' at 110.33 us, not met | angle, all corners, fcdf8fc | extracted blocks |
-| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways, with codes 0_01110101 and 1_00000001 (5 and 1 accepted bits) | angle_review, tt, fcdf8fc | extracted blocks |
-| active supply current during a conversion, both supplies (a) | at most 80 uA | 52.3 uA at 1.5 degrees, 52.3 to 52.4 uA over the nine typical angles, 53.1 uA at slow | angle, tt and slow, fcdf8fc | extracted blocks |
-| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000011 and 1_11101010 (tt), 0_11000010 and 1_11101110 (slow) | angle, fcdf8fc | extracted blocks |
-| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5215 (tt), 0.5192 to 0.5212 (slow), 0.5198 to 0.5217 (fast) | radix, fcdf8fc | extracted blocks |
-| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 0.9999 to 1.0001 (tt), 1.0002 to 1.0004 (slow), 0.9996 to 1.0000 (fast) | radix, fcdf8fc | extracted blocks |
+| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees, one trim, nine conversions in turn | at most 1 LSB | 0 LSB at each, except 1 LSB at 62 and 289 degrees | angle, tt, 4b1e0b2 | extracted blocks |
+| angle code error at 3 and 133 degrees, one trim, two conversions in turn | at most 1 LSB | 0 LSB at both, codes 1 and 47 (fast) | angle, fast, 4b1e0b2 | extracted blocks |
+| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways, code 15 | angle_review, tt, 4b1e0b2 | extracted blocks |
+| active supply current during the conversions, both supplies (a) | at most 80 uA | 51.9 uA over the nine typical conversions (tt), 51.0 uA (fast) | angle, tt and fast, 4b1e0b2 | extracted blocks |
+| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000011 and 1_11101010 (tt), 0_11000011 and 1_11101001 (fast) | angle, 4b1e0b2 | extracted blocks |
+| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5215 (tt), 0.5192 to 0.5213 (slow), 0.5198 to 0.5217 (fast) | radix, 4b1e0b2 | extracted blocks |
+| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 0.9999 to 1.0001 (tt), 1.0002 to 1.0004 (slow), 0.9997 to 1.0000 (fast) | radix, 4b1e0b2 | extracted blocks |
 | transfer offset of the accumulator, five mismatch samples | | 0.93 to 1.37 nA (tt), 0.83 to 1.19 nA (slow), 1.87 to 2.43 nA (fast) | radix, fcdf8fc | extracted blocks |
 | first weight and trim range of eight weights, five mismatch samples | range at least 0.645 uA | 0.329 to 0.349 uA and 0.681 to 0.725 uA (tt), 0.330 to 0.351 and 0.683 to 0.729 uA (slow), 0.328 to 0.345 and 0.679 to 0.717 uA (fast) | radix, fcdf8fc | extracted blocks |
 | ratio of successive weights of the staircase, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5204 (tt), 0.5194 to 0.5206 (slow), 0.5198 to 0.5209 (fast) | staircase, fcdf8fc | extracted |
 | effective radix through the accumulator (0.52 over b), five mismatch samples | 0.505 to 0.545 | 0.5202 (tt), 0.5200 to 0.5201 (slow), 0.5204 to 0.5205 (fast) | accumulator, fcdf8fc | extracted |
-| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 2.9 to 6.7 nA (tt), 1.9 and 4.0 nA (slow, sample 2 stops in the supply ramp, not met), 6.6 to 10.4 nA (fast) | residual, fcdf8fc | extracted blocks |
-| sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.26 to 1.35 V (channel 2) | residual, all corners, fcdf8fc | extracted blocks |
-| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 0.0005 nA (tt), 3.97 nA (slow), 0.0001 nA (fast) | supply, fcdf8fc | extracted blocks |
+| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 4.6 to 7.3 nA (tt), 2.5 to 3.7 nA (slow), 6.6 to 10.5 nA (fast) | residual, 4b1e0b2 | extracted blocks |
+| sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.27 to 1.36 V (channel 2) | residual, all corners, 4b1e0b2 | extracted blocks |
+| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 0.0036 nA (tt), 3.96 nA (slow), 0.030 nA (fast) | supply, 4b1e0b2 | extracted blocks |
 | worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.0 deg (slow), 88.7 deg (fast) | stability, fcdf8fc | schematic |
-| comparator offset with A's I/O capacitance on x | 2 nA budget | -0.20 nA (tt), 0.16 nA (slow), -0.56 nA (fast) | comparator, fcdf8fc | schematic |
-| comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.49 nA (tt), 0.58 nA (slow), 0.98 nA (fast) | comparator, fcdf8fc | schematic |
+| comparator offset with A's I/O capacitance on x | 2 nA budget | -0.15 nA (tt), 0.20 nA (slow), -0.23 nA (fast) | comparator, d8603bc | schematic |
+| comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.49 nA (tt), 0.58 nA (slow), 0.82 nA (fast) | comparator, d8603bc | schematic |
+| input band of a small read after -0.7 or +0.7 uA in which cmp is not settled 1 ns before clkd | at most 0.01 nA | below the bench's 0.002 nA bracket at tt, slow and fast; cmp settled 3.06, 4.02 and 2.28 ns before clkd at the band's edges | comparator_decision, 4b1e0b2 | schematic |
 | non-overlap gap, clkd before p1 | | 8.8, 8.8 and 9.8 ns; 7.8, 6.7 and 9.2 ns (tt, slow, fast) | clockgen, 641364d | schematic |
 | area | | staircase 21,709 um2, accumulator 18,273 um2 | staircase and accumulator configurations, fcdf8fc | layout |
 
@@ -71,45 +73,45 @@ doc/staircase_layout.png and doc/accumulator_layout.png.
 
 ## Simulation cost
 
-The macro holds 327 MOS devices (staircase 39 and accumulator 29 from their extracted layout with the
-fingers merged, two sensor interfaces 54, comparator 23, clock generator 24, bias 11, 22 switch drivers
-144, three bus switches), over the 300 that the plan set. The whole-circuit benches run at trtol 7 with
-a maximum step of 50 ns, at about 465 time points a clock cycle. `make test` ends by printing the table
-below for its own run, made by scripts/cost_table.py from the run logs that signoff leaves in
-build/signoff. The seconds are ngspice's elapsed time of each run, which with one thread a run and one
-run a core is its CPU time. This table is from the CI run of fcdf8fc on a clean clone with an empty
-HOME on this 8-core machine, where signoff ran up to eight runs at once. The stopped runs are the two
-fast angle runs and the residual run of slow sample 2. That run ended in SIGNOFF FAIL for ratrim,
-because the stops of the fast angle runs were not yet listed in signoff/pending.
+The macro holds 322 MOS devices with the drawn blocks' fingers merged. The whole-circuit benches run
+at trtol 7 with a maximum step of 50 ns and the KLU solver, at about 425 to 440 time points a clock
+cycle. The angle rows share one trim: the typical run converts nine angles in turn (642 cycles) and
+each corner run two (194 cycles). `make test` ends by printing the table below for its own run, made
+by scripts/cost_table.py from the run logs that signoff leaves in build/signoff. The seconds are
+ngspice's elapsed time of each run.
+
+The table is from the clean-clone CI run of d8603bc with an empty HOME under `taskset -c 0,1`, as a
+2-core machine runs it. It took 2 h 12 min of wall time and 255 CPU minutes (user time), and ended in
+SIGNOFF FAIL, because d8603bc carried a clock generator that was then taken out (a radix run at slow
+stopped in the power-up, design notes, Simulation). 4b1e0b2 returns to the clock generator of the
+earlier runs, whose whole-circuit runs took about 7% more time points in a paired comparison. On
+8 cores the CI of fcdf8fc took 43.6 minutes of wall time and 281 CPU minutes. A 2-core CI within
+the 120 minutes of CI is not reached yet, so simulation-cost stays in signoff/pending.
 
 | configuration and bench | runs | stopped | MOS devices | clock cycles | time points a cycle | seconds a run | minutes in all |
 |---|---|---|---|---|---|---|---|
-| ratrim angle | 15 | 2 | 327 | 130 | 465 to 470 | 76 to 467 | 97.1 |
-| ratrim angle_review | 2 | 0 | 327 | 130 | 467 to 468 | 434 to 440 | 14.6 |
-| ratrim comparator | 3 | 0 | 112 | - | - | 69 to 78 | 3.7 |
-| ratrim radix | 15 | 0 | 152 | 41 | 397 to 402 | 49 to 59 | 13.5 |
-| ratrim residual | 9 | 1 | 327 | 204 | 458 to 467 | 4 to 674 | 87.9 |
-| ratrim stability | 3 | 0 | 64 | - | - | 0.5 to 0.6 | 0.0 |
-| ratrim supply | 3 | 0 | 327 | 272 | 577 to 581 | 1,022 to 1,031 | 51.3 |
-| ratrim_accumulator accumulator | 15 | 0 | 218 | 22 | 410 to 419 | 40 to 43 | 10.3 |
-| ratrim_staircase staircase | 15 | 0 | 208 | 15 | 442 to 446 | 26 to 30 | 7.0 |
-| all runs | | | | | | | 285.3 |
-
-The whole `.ci/run` of fcdf8fc took 43.6 minutes of wall time and 281 CPU minutes (user time), with
-three runs stopped early. That is over the 200 CPU minutes that would fit a 2-core machine in the
-120 minutes of CI, so simulation-cost stays in signoff/pending, with the attempts so far in the design
-notes.
+| ratrim angle | 4 | 0 | 322 | 194 to 642 | 425 to 436 | 492 to 1,715 | 60.8 |
+| ratrim angle_review | 2 | 0 | 322 | 130 | 425 | 339 to 355 | 11.6 |
+| ratrim comparator | 3 | 0 | 114 | - | - | 58 to 70 | 3.1 |
+| ratrim comparator_decision | 3 | 0 | 74 | - | - | 77 to 79 | 3.9 |
+| ratrim radix | 15 | 1 | 146 | 41 | 364 to 381 | 2 to 46 | 10.1 |
+| ratrim residual | 9 | 0 | 322 | 202 | 420 to 437 | 491 to 1,111 | 104.0 |
+| ratrim stability | 3 | 0 | 65 | - | - | 0.5 to 0.6 | 0.0 |
+| ratrim supply | 3 | 0 | 322 | 271 | 428 to 443 | 711 to 1,453 | 48.2 |
+| ratrim_accumulator accumulator | 15 | 0 | 212 | 22 | 379 to 396 | 33 to 37 | 8.7 |
+| ratrim_staircase staircase | 15 | 0 | 202 | 15 | 408 to 421 | 22 to 24 | 5.8 |
+| all runs | | | | | | | 256.2 |
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make test` | builds the Icarus models and the layouts, runs the logic tests and the tests of the cost script, then `signoff run` whole on every configuration in signoff/, prints signoff/pending and the cost table, and fails on SIGNOFF FAIL |
+| `make test` | builds the Icarus models and the layouts, runs the logic tests and the tests of the cost and angle scripts, then `signoff run` whole on every configuration in signoff/, prints signoff/pending and the cost table, and fails on SIGNOFF FAIL |
 | `make layout` | writes the GDS of the staircase and the accumulator from layout/*.tcl with Magic |
 | `make extracted` | extracts both blocks with `signoff extract` and merges their fingers into build/merged/ |
 | `make crossings` | runs every block bench once at the three crossings of doc/crossings.md |
 | `make cost` | prints the cost table of the last signoff run |
-| `make demo` | runs one trim and one conversion at tt through `signoff sim` and prints the trim codes and the angle |
+| `make demo` | builds what it needs, runs one trim and one conversion at tt for each angle row through `signoff sim` (about ten minutes), and prints the trim codes and the angles |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in signoff/pending, which `make test` prints.

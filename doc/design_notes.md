@@ -154,8 +154,9 @@ schematic simulations at the typical corner unless a note says otherwise.
   d8603bc).
 - A latch strobed as p2 falls settled cmp only 0.75 to 1.13 ns before clkd at fast, because clkd
   follows p2 through one VDDD inverter. Strobing from p2b through a local inverter left about 2 ns at
-  fast. clkhb falls four stages before p2, and the bench now finds cmp settled 1.09 to 3.06 ns
-  before clkd even at the edge of the undecided band.
+  fast. clkhb falls four stages before p2, and the bench now finds cmp settled 2.28 to 4.02 ns
+  before clkd even at the edge of the undecided band (comparator_decision at the three corners,
+  4b1e0b2, schematic).
 - The first latch took cmp from out_a alone. The output inverter is several times the latch's own
   capacitance, so out_b rose first in every run and cmp read high whatever z held. A twin inverter
   on out_b balances the two sides.
@@ -168,7 +169,7 @@ schematic simulations at the typical corner unless a note says otherwise.
 - The decision bench needs the clock generator and the read driver, whose latches, with x reading in
   p2, give the operating point no unique solution (gmin and source stepping failed in every run
   at tt). It is a deck of its own that starts from discharged nodes with ramped supplies. With the
-  real driver's edges the small read flips at 3.0, 1.9 and 4.6 nA at tt, slow and fast, against
+  real driver's edges the small read flips at 3.2, 2.0 and 5.4 nA at tt, slow and fast, against
   -0.15 to 0.20 nA with the comparator bench's 10 ns phase edges, so the read's charge step depends
   on the edges. The residual bench, which uses the macro's drivers, measures what reaches the trim.
 

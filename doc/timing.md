@@ -85,12 +85,12 @@ setup time of at most 0.84 ns over its slew tables (sg13g2_dfrbp_1), so 1 ns cov
 
 | corner | input band not decided 1 ns before clkd (nA) | cmp settled before clkd at the band's edges (ns) |
 |---|---|---|
-| tt | below 0.002 | 1.43 |
-| slow | below 0.002 | 3.06 |
-| fast | below 0.002 | 1.09 |
+| tt | below 0.002 | 3.06 |
+| slow | below 0.002 | 4.02 |
+| fast | below 0.002 | 2.28 |
 
 These are schematic runs of `signoff sim signoff/ratrim.toml comparator_decision` at each corner
-(d8603bc). An input further from the flip point settles sooner. The flow should take cmp as an input
+(4b1e0b2). An input further from the flip point settles sooner. The flow should take cmp as an input
 that arrives 1 ns before the clkd pin, as seen at the comparator, and holds until the next clk rise.
 
 ## Not covered
