@@ -367,3 +367,7 @@ schematic simulations at the typical corner unless a note says otherwise.
 - scripts/cost_table.py took the stop time from the .tran card and failed on the angle deck's stop
   time, which is an expression of the number of conversions. The deck prints stop_us, and the table
   takes it from the log when the card holds an expression.
+- With the comparator's latch of 4b1e0b2, the residual run of slow mismatch sample 2 went through its
+  supply ramp and read 3.7 nA at worst, and the row holds at every corner and sample (4.6 to 7.3,
+  2.5 to 3.7 and 6.6 to 10.5 nA at tt, slow and fast, extracted blocks). The level shifter still has
+  no defined state with VDDD near 0.7 V, so that stop may come back with another netlist.
