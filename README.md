@@ -73,9 +73,9 @@ doc/staircase_layout.png and doc/accumulator_layout.png.
 
 ## Simulation cost
 
-The macro holds 322 MOS devices with the drawn blocks' fingers merged. The whole-circuit benches run
-at trtol 7 with a maximum step of 50 ns and the KLU solver, at about 425 to 440 time points a clock
-cycle. The angle rows share one trim: the typical run converts nine angles in turn (642 cycles) and
+The macro holds 326 MOS devices with the drawn blocks' fingers merged (322 in d8603bc, whose clock
+generator had four fewer). The whole-circuit benches run at trtol 7 with a maximum step of 50 ns and
+the KLU solver, at about 425 to 440 time points a clock cycle in the CI run of d8603bc. The angle rows share one trim: the typical run converts nine angles in turn (642 cycles) and
 each corner run two (194 cycles). `make test` ends by printing the table below for its own run, made
 by scripts/cost_table.py from the run logs that signoff leaves in build/signoff. The seconds are
 ngspice's elapsed time of each run.
