@@ -15,6 +15,10 @@ XMN2R gate run vss vss sg13_hv_nmos w=4u l=0.45u
 XMN3 clkh clkb vss vss sg13_hv_nmos w=2u l=0.45u
 XMP2 clkhb clkh vdda vdda sg13_hv_pmos w=0.5u l=2u $ weak, so the pull-downs win with a 1.08 V gate
 XMP3 clkh clkhb vdda vdda sg13_hv_pmos w=0.5u l=2u
+* Power-up state: as VDDA ramps, clkhb rises through XMP2 and this keeper holds clkh low, which is
+* the state of a low or held clk, before VDDD is high enough for XMN3 to decide it. In operation it
+* is off whenever clkh rises, since clkhb has fallen first, and it only helps clkh down.
+XMN13 clkh clkhb vss vss sg13_hv_nmos w=0.3u l=2u $ weak, so it never slows the rising clkh
 
 * NON-OVERLAP LATCH
 * Each phase starts only once the other phase line itself has fallen, so the gap follows the real

@@ -317,6 +317,32 @@ schematic simulations at the typical corner unless a note says otherwise.
   so only fewer transitions in series help. What is left after a clk edge is the clk ramp with the
   falling phase, clkd and the FSM lines, then after the gap the rising phase and the switch drivers.
 
+- The analog clock is now held while the FSM idles or shifts the trim codes out (doc/timing.md, The
+  held clock). The clock generator gates clk with the FSM's run line in its first NAND and in the
+  level shifter's pull-down, three devices more and no stage more in series. The residual deck at tt
+  without mismatch then took 84,462 time points and 389 s against 91,235 and 467 s, and read 4.876
+  and 6.598 nA against 4.873 and 6.605 nA (hand runs, extracted blocks, KLU, before the fix below).
+  A held cycle still costs about 140 time points: the 50 ns step limit alone makes 100 of them.
+- The first cut registered run from the stage of the running cycle, so the clock generator followed
+  the stage one cycle late, and the first shift-out cycle and the first idle cycle after a conversion
+  still had their phases. The logic bench caught it with its new checks of run at every clk rise. run
+  is now registered for the cycle that follows, and a sequence's last cycle lowers it.
+- At fast the same held residual run took 1,097 s against 887 s with the running clock. Over 240 to
+  290 us of the fast run, most of it in the held shift-out, KLU took 26 Newton iterations a time
+  point, and node voltages that should stand still (VDDQ, a driver's swb, the noise node of a PSP
+  device) jittered by tens of uV from step to step, so the step never grew past 12 ns for long. The
+  default solver took 91,517 iterations and 108 s for the first 290 us at fast, against 222,382 and
+  247 s with KLU; at slow it took 129 s against 130 s, and at tt 130 s against 118 s (hand runs of
+  the residual deck without mismatch, extracted blocks, with the first cut of the held clock). The
+  whole-circuit decks use the default solver again.
+- With the gate in the clock generator, the radix run of slow mismatch sample 4 stopped with
+  'Timestep too small' at 1.98 us in the supply ramp, the stop of design review C7 in another run:
+  clkh rises with VDDA through XMP3 and falls back through mid-rail once VDDD lets XMN3 decide it.
+  A weak keeper from clkh to ground, gated by clkhb, now holds clkh low from the start of the ramp,
+  which is the state of a low or held clk. The same five slow radix runs then all went through
+  (c_eff 0.5191 to 0.5213), and the clockgen bench at tt read the same gaps and lead to 0.01 ns
+  (hand runs, extracted blocks).
+
 ## Benches
 
 - `.options klu` cut a supply run at tt from 1,020 s to 942 s with the same 128,400 time points, and
@@ -371,3 +397,8 @@ schematic simulations at the typical corner unless a note says otherwise.
   supply ramp and read 3.7 nA at worst, and the row holds at every corner and sample (4.6 to 7.3,
   2.5 to 3.7 and 6.6 to 10.5 nA at tt, slow and fast, extracted blocks). The level shifter still has
   no defined state with VDDD near 0.7 V, so that stop may come back with another netlist.
+- The clockgen bench's .nodeset took its levels from {vdd}, and ngspice 45 stopped with '.nodeset
+  syntax error' on the line with the value substituted, so the bench did not run. The guess is now
+  written as 3.3 V, which serves every supply corner as a starting point.
+- The KLU line above (`.options klu` in the whole-circuit decks) was measured at tt only. At fast it
+  cost 2.3 times the CPU of the default solver (Simulation, above), so it is gone.
