@@ -76,14 +76,14 @@ changes only while clk and clkd are both low, and neither the clock generator's 
 a partial pulse. A sequence starts with one held wake cycle in which run rises; its first cycle then
 runs with the clock generator, and the FSM moves from clk to clkd, a few ns later in the same cycle.
 
-The first period after a hold leads p1 by a little less than a running one, because p2 has been
-high for a long time. The clockgen bench, which holds the clock for three periods, read clkd before
-p1 in that period as 7.60, 6.53 and 9.05 ns (tt, slow, fast) and 12.11, 6.19 and 10.86 ns at
-crossings A, B and C, 0.14 to 0.28 ns less than in the running periods of the table above, with no
-other change of the running periods (schematic runs of `signoff sim tests/crossings/crossings.toml
-clockgen` at each corner, without mismatch, on the working tree of the held clock). The 0.3 ns
-that the flow's 5.5 ns leaves below the smallest budget covers that period too. While held, p1 stayed
-below 3 uV, p2 above 98% of the highest VDDQ of the run, and clkd below 0.3 uV at all six corners.
+In the first period after a hold, clkd leads p1 by a little less than in a running one. The clockgen
+bench, which holds the clock for three periods, read clkd before p1 in that period as 7.62, 6.57 and
+9.08 ns (tt, slow, fast) and 12.15, 6.21 and 10.90 ns at crossings A, B and C, 0.14 to 0.29 ns less
+than in its first running period, which read as in the table above to 0.05 ns (schematic runs of
+`signoff sim tests/crossings/crossings.toml clockgen` at each corner, without mismatch, 65d9bb6).
+Taken off the budgets above, that leaves at least 5.67 ns at crossing B, so the flow's 5.5 ns covers
+that period too. While held, p1 stayed below 3 uV, p2 above 98% of the highest VDDQ of the run, and
+clkd below 0.3 uV at all six corners.
 
 ## The comparator decision
 
