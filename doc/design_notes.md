@@ -336,13 +336,26 @@ schematic simulations at the typical corner unless a note says otherwise.
   the residual deck without mismatch, extracted blocks, with the first cut of the held clock). The
   whole-circuit decks use the default solver again.
 - With the gate in the clock generator, the radix run of slow mismatch sample 4 stopped with
-  'Timestep too small' at 1.98 us in the supply ramp, the stop of design review C7 in another run:
-  clkh rises with VDDA through XMP3 and falls back through mid-rail once VDDD lets XMN3 decide it.
-  A weak keeper from clkh to ground, gated by clkhb, now holds clkh low from the start of the ramp,
-  which is the state of a low or held clk. The same five slow radix runs then all went through
-  (c_eff 0.5191 to 0.5213), and the clockgen bench at tt read the same gaps and lead to 0.01 ns
-  (hand runs, extracted blocks).
-
+  'Timestep too small' at 1.98 us in the supply ramp, the stop of design review C7 in another run.
+  A waveform of the whole circuit in the ramp (angle deck at slow) showed the cause: VDDA couples clkh
+  up through XMP2's gate, clkhb carries the comparator's latch and its wire and lags, so clkh wins
+  the race of the two pull-ups, and once VDDD is high enough XMN3 flips the latch back through
+  mid-rail at low supply. Three attempts, each a hand run of the runs that stopped (extracted blocks):
+  - A weak keeper from clkh to ground gated by clkhb (2509a0e). The five slow radix runs went through,
+    but the angle run at slow stopped at 2.13 us: clkhb never rose, so the keeper never turned on.
+  - The keeper, with clkh's pull-up on VDDQ, which lags VDDA in the ramp. clkh still rose to about a
+    third of VDDA by coupling, and slow radix sample 5 stopped at 1.31 us as the latch flipped.
+  - The keeper, the pull-up on VDDQ, and 25 fF from clkh to ground (65d9bb6). clkh stays below 0.08 V
+    and clkhb follows VDDA from 0.8 us in both the angle deck and the radix deck at slow, with no flip,
+    and the clockgen bench reads the same gaps and leads to 0.05 ns. This is kept.
+- With that cell the radix run of slow mismatch sample 2 stopped at 200.01 us, 10 ns after a clk rise,
+  as p1n rose and the sequencer's lines settled: the time step fell from 0.77 ns to 6e-20 s with the
+  cause unrecorded. itl4 = 50, minbreak = 10 ps and gmin = 1e-11 stopped at the same place; chgtol of
+  1e-15 went through with 64% more time points, and trtol 5 with 10% more. At trtol 5 all fifteen
+  radix runs went through, with c_eff and b within 0.0001 of the runs at 7 (hand runs,
+  extracted blocks, 65d9bb6 with the radix deck at 5), so the radix bench runs at trtol 5. The
+  stops at clock edges (design review B1) are not cured; this one moved with the netlist, as the
+  earlier ones did.
 ## Benches
 
 - `.options klu` cut a supply run at tt from 1,020 s to 942 s with the same 128,400 time points, and
