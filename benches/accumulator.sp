@@ -20,7 +20,7 @@ Iref vdda iref 1u
 
 * BLOCKS
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
-XCLK clk vddd p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
+XCLK clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
 XST w sbus iref_st split splitb step stepb loadref loadrefb 0 vddq p2 vbp vbpc vbnc vdda 0 staircase
 XACC w sbus step stepb accept acceptb reject bload bloadb 0 ax axb p2 vbp vbpc vbnc vdda 0 accumulator
 XWSB sbus 0 cparasitic c=80f

@@ -1,4 +1,4 @@
-ratrim clockgen: non-overlap gaps, clkd placement, phase edges and the held clock
+ratrim clockgen: non-overlap gaps, clkd placement and phase edges
 
 * CORNER
 .lib cornerMOShv.lib mos_tt
@@ -10,7 +10,7 @@ ratrim clockgen: non-overlap gaps, clkd placement, phase edges and the held cloc
 .include ../cells/clockgen.spice
 
 * DEVICE UNDER TEST
-XCG clk run p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
+XCG clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
 
 * SWITCH-GATE SUPPLY MODEL
 vqm vdda vq0 0
@@ -34,10 +34,6 @@ vddd vddd 0 {vdig}
 vs vs 0 1.4
 vclk clks 0 pulse(0 {vdig} 1u 2n 2n 2.498u 5u) $ rises at 1, 6 and 11 us
 rclk clks clk 2k
-* run falls and rises while clk is low, as the FSM changes it on the falling edge: the clk rises at
-* 21, 26 and 31 us are held, and the one at 36 us runs again.
-vrun runs 0 pwl(0 {vdig} 19u {vdig} 19.001u 0 34u 0 34.001u {vdig})
-rrun runs run 2k
 
 * START STATE WITH CLK LOW
 * A guess for the operating point only, so 3.3 V serves every supply corner.
@@ -45,7 +41,7 @@ rrun runs run 2k
 
 .control
 set num_threads=1
-tran 1n 42u 0 10n
+tran 1n 16u 0 10n
 rusage time trantime tranpoints accept rejected traniter
 
 meas tran vq_max max v(vddq) from=5u to=16u
@@ -63,8 +59,8 @@ let clkd_after_p2_ns = 1e3
 let clkd_before_p1_ns = 1e3
 let edge_max_ns = 0
 
-* TWO CLOCK PERIODS, AND THE FIRST AFTER THE HOLD
-foreach rise 6u 11u 36u
+* TWO CLOCK PERIODS
+foreach rise 6u 11u
   meas tran p2_fall when v(p2)=$&lo fall=1 td=$rise
   meas tran p1_rise when v(p1)=$&lo rise=1 td=$rise
   meas tran clkd_rise when v(clkd)=$&mid rise=1 td=$rise
@@ -101,24 +97,6 @@ foreach rise 6u 11u 36u
     end
   end
 end
-
-* HELD CLOCK
-* From the first held rise to the end of the last held period: p1 off, p2 on, clkd low.
-meas tran held_p1_max max v(p1) from=20u to=35.9u
-meas tran held_p2_min min v(p2) from=20u to=35.9u
-meas tran held_clkd_max max v(clkd) from=20u to=35.9u
-meas tran held_ia avg i(vdda) from=21u to=31u
-meas tran held_id avg i(vddd) from=21u to=31u
-meas tran held_iq avg i(vqm) from=21u to=31u
-let held_p1_max_v = held_p1_max
-let held_p2_min_v = held_p2_min
-let held_clkd_max_v = held_clkd_max
-let held_ia_ua = -(held_ia + held_iq) * 1e6
-let held_id_ua = -held_id * 1e6
-echo "held_p1_max_v = $&held_p1_max_v"
-echo "held_p2_min_v = $&held_p2_min_v"
-echo "held_clkd_max_v = $&held_clkd_max_v"
-print held_ia_ua held_id_ua
 
 let gap_ns = gap_p2_p1_ns
 if gap_p1_p2_ns < gap_ns

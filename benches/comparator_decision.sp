@@ -27,7 +27,7 @@ Vst iref_st 0 1
 Vclk clks 0 pwl(0 0 10u 0 10.002u {vdig} 12.5u {vdig} 12.502u 0 15u 0 15.002u {vdig} 17.5u {vdig}
 + 17.502u 0 20u 0 20.002u {vdig})
 Rclk clks clk 2k
-XCG clk vddd p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
+XCG clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
 XWP1 p1 0 cparasitic c=300f
 XWP2 p2 0 cparasitic c=300f
 XWCLKHB clkhb 0 cparasitic c=10f

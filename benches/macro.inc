@@ -30,20 +30,20 @@ Vatb atb_src 0 1.4
 Rtester atb atb_src 1k
 
 * MACRO
-XDUT vdda 0 vddd clk run iref isens1 isens2 atb clkd cmp en_split en_step en_loadref en_loadsb en_accept
+XDUT vdda 0 vddd clk iref isens1 isens2 atb clkd cmp en_split en_step en_loadref en_loadsb en_accept
 + en_reject en_bload en_bout en_ax en_rd en_atb en_pin_1 en_sfb_1 en_gfs_1 en_ssb1_1 en_ssb2_1
 + en_gsb1_1 en_gsb2_1 en_pin_2 en_sfb_2 en_gfs_2 en_ssb1_2 en_ssb2_2 en_gsb1_2 en_gsb2_2 en_sbpark ratrim
 
 * FSM AND TESTER IN ICARUS
 * One Icarus engine serves an ngspice process, so the FSM and the tester share one A-card.
-acosim [ d_clk d_clkd d_rst_n d_mode d_start d_test1 d_test0 d_trim1_8 d_trim1_7 d_trim1_6 d_trim1_5
+acosim [ d_clkd d_rst_n d_mode d_start d_test1 d_test0 d_trim1_8 d_trim1_7 d_trim1_6 d_trim1_5
 + d_trim1_4 d_trim1_3 d_trim1_2 d_trim1_1 d_trim1_0 d_trim2_8 d_trim2_7 d_trim2_6 d_trim2_5
 + d_trim2_4 d_trim2_3 d_trim2_2 d_trim2_1 d_trim2_0 d_cmp d_clk d_done d_trim_sdo d_angle6 d_angle5
 + d_angle4 d_angle3 d_angle2 d_angle1 d_angle0 d_conversions3 d_conversions2 d_conversions1
 + d_conversions0 ]
 + [ d_split d_step d_loadref d_loadsb d_accept d_reject d_bload d_bout d_ax d_rd d_atb d_pin_1
 + d_sfb_1 d_gfs_1 d_ssb1_1 d_ssb2_1 d_gsb1_1 d_gsb2_1 d_pin_2 d_sfb_2 d_gfs_2 d_ssb1_2 d_ssb2_2
-+ d_gsb1_2 d_gsb2_2 d_sbpark d_run d_done d_angle6 d_angle5 d_angle4 d_angle3 d_angle2 d_angle1 d_angle0 d_trim_sdo
++ d_gsb1_2 d_gsb2_2 d_sbpark d_done d_angle6 d_angle5 d_angle4 d_angle3 d_angle2 d_angle1 d_angle0 d_trim_sdo
 + d_rst_n d_mode d_start d_trim1_8 d_trim1_7 d_trim1_6 d_trim1_5 d_trim1_4 d_trim1_3 d_trim1_2
 + d_trim1_1 d_trim1_0 d_trim2_8 d_trim2_7 d_trim2_6 d_trim2_5 d_trim2_4 d_trim2_3 d_trim2_2
 + d_trim2_1 d_trim2_0 d_test1 d_test0 d_field d_finished d_ripple d_position3 d_position2
@@ -93,8 +93,6 @@ Rssb2_2 ssb2_2_o en_ssb2_2 2k
 Rgsb1_2 gsb1_2_o en_gsb1_2 2k
 Rgsb2_2 gsb2_2_o en_gsb2_2 2k
 Rsbpark sbpark_o en_sbpark 2k
-abridge_run [d_run] [run_o] to_vddd
-Rrun run_o run 2k
 
 * OBSERVED LOGIC
 abridge_obs [ d_done d_angle6 d_angle5 d_angle4 d_angle3 d_angle2 d_angle1 d_angle0 d_field

@@ -20,7 +20,7 @@ Iref vdda iref 1u
 
 * BLOCKS
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
-XCLK clk vddd p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
+XCLK clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
 XST w sbus iref_st split splitb step stepb loadref loadrefb 0 vddq p2 vbp vbpc vbnc vdda 0 staircase
 XACC w sbus step stepb accept acceptb reject bload bloadb 0 ax axb p2 vbp vbpc vbnc vdda 0 accumulator
 XWSB sbus 0 cparasitic c=80f
@@ -65,9 +65,8 @@ Rmeter meter_o en_meter 2k
 .tran 100n 215u 0 50n uic
 .control
 set num_threads=1
-* ngspice would drop trtol to 1 for the XSPICE devices. At 7, slow mismatch sample 2 stopped with
-* 'Timestep too small' as p1 rose at 200 us; at 5 every run goes through, with 10% more time points.
-set xtrtol=5
+* ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
+set xtrtol=7
 run
 
 * READINGS OF A, ONE IN THE MIDDLE OF EACH METERED P2

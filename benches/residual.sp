@@ -25,7 +25,7 @@ Vsquare square 0 0
 * fast, where its solutions jitter by tens of uV and every step takes more iterations.
 .options method=gear reltol=1e-4
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-.tran 100n 1040u 0 50n uic
+.tran 100n 1020u 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
@@ -33,12 +33,9 @@ set xtrtol=7
 run
 
 * READS ON ATB IN THE THIRD P1 OF EACH TEST-BUS SETTING
-* Each setting lasts four cycles and finished rises as the second one ends. The first setting
-* starts from idle, where the analog clock is held, so its first cycle has no p1 and its third p1
-* comes in its fourth cycle. The second follows with the clock running.
 meas tran t_end when v(finished_o)=0.6 rise=1
-let t1_from = t_end - 21.5u
-let t1_to = t_end - 20.5u
+let t1_from = t_end - 26.5u
+let t1_to = t_end - 25.5u
 let t2_from = t_end - 6.5u
 let t2_to = t_end - 5.5u
 meas tran i_s1 avg i(vatb) from=t1_from to=t1_to

@@ -19,7 +19,7 @@ Iref vdda iref 1u
 
 * BLOCKS
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda 0 bias
-XCLK clk vddd p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
+XCLK clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
 XST w sbus iref_st split splitb step stepb loadref loadrefb 0 vddq p2 vbp vbpc vbnc vdda 0 staircase
 XWW w 0 cparasitic c=30f
 

@@ -27,28 +27,25 @@ Vtheta theta 0 {theta_deg}
 * fast, where its solutions jitter by tens of uV and every step takes more iterations.
 .options method=gear reltol=1e-4
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-.tran 100n 1385u 0 50n uic
+.tran 100n 1365u 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
 set xtrtol=7
 run
 
-* READS ON ATB AFTER EACH REPLAY, IN THE THIRD P1 OF EACH TEST-BUS SETTING
-* Each setting lasts four cycles. The first starts from idle, where the analog clock is held, so
-* its first cycle has no p1 and its third p1 comes in its fourth cycle. The second trim starts as
-* the first reads end, and ripple rises one cycle later, after its held wake cycle. The run ends
-* as the second reads end.
+* READS ON ATB AFTER EACH REPLAY
+* The second trim starts as the first reads end, and the run ends as the second reads end.
 meas tran t_ripple when v(ripple_o)=0.6 rise=1
 meas tran t_end when v(finished_o)=0.6 rise=1
 let t1_from = t_ripple - 26.5u
 let t1_to = t_ripple - 25.5u
-let t2_from = t_ripple - 11.5u
-let t2_to = t_ripple - 10.5u
+let t2_from = t_ripple - 6.5u
+let t2_to = t_ripple - 5.5u
 meas tran clean_s1 avg i(vatb) from=t1_from to=t1_to
 meas tran clean_s2 avg i(vatb) from=t2_from to=t2_to
-let t1_from = t_end - 21.5u
-let t1_to = t_end - 20.5u
+let t1_from = t_end - 26.5u
+let t1_to = t_end - 25.5u
 let t2_from = t_end - 6.5u
 let t2_to = t_end - 5.5u
 meas tran stepped_s1 avg i(vatb) from=t1_from to=t1_to

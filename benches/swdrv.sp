@@ -21,7 +21,7 @@ vs vs 0 1.4
 
 * PHASES FROM THE CLOCK GENERATOR
 * clk rises at 1, 6 and 11 us, so p1 is high from about 1.0 to 3.5, 6.0 to 8.5 and 11.0 to 13.5 us.
-XCG clk vddd p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
+XCG clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd 0 clockgen
 XWP1 p1 0 cparasitic c=300f
 XWP2 p2 0 cparasitic c=300f
 ccd clkd 0 50f

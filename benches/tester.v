@@ -39,9 +39,8 @@ module tester (
   assign tester_out = {rst_n, mode, start, trim1, trim2, test, field, finished, ripple, position};
 
   // FSM HANDSHAKE
-  // start is held for one clk period, which always contains one edge of the FSM's clock (clk
-  // itself while the analog clock is held). By the next falling edge the FSM is busy and has
-  // cleared done.
+  // start is held for one clk period, which always contains one clkd edge.
+  // By the next falling edge the FSM is busy and has cleared done.
   task run(input run_mode);
     begin
       mode  = run_mode;
@@ -55,8 +54,6 @@ module tester (
     end
   endtask
 
-  localparam integer WAKE_CYCLES = 1;   // the FSM's held cycle before a sequence
-
   // TRIM AND FUSE RETURN
   // done rises right after the last shifted bit, so the last 18 samples
   // before it are sign1, bit7..bit0 of channel 1, then the same of channel 2.
@@ -65,7 +62,6 @@ module tester (
       if (with_ripple) fork
         run(1'b1);
         begin
-          repeat (WAKE_CYCLES) @(negedge clk);
           ripple = 1'b1;
           repeat (CHANNEL_CYCLES) @(negedge clk);
           ripple = 1'b0;
@@ -124,8 +120,8 @@ module tester (
 
 `ifdef TESTER_SUPPLY
     // CLEAN TRIM, THEN A TRIM WITH VDDA STEPS DURING CHANNEL 1, EACH REPLAYED
-    // ripple is raised one cycle after start, as channel 1 begins, and held for
-    // its 21 cycles, which end before the falling clk edge that closes the window.
+    // ripple is raised with start and held for the 21 cycles of channel 1,
+    // which end before the falling clk edge that closes the window.
     trim(1'b0);
     convert(1'b0);
     read_bus();
@@ -156,13 +152,13 @@ endmodule
 // ngspice runs a single Icarus engine per process, so the benches load the
 // tester and the FSM as one top. They stay unconnected here and meet through
 // the bench's own nodes. Node lists on the A-card:
-// inputs  fsm_in (26), tester_in (14)
-// outputs fsm_lines (26), fsm_state (10), tester_out (30)
+// inputs  fsm_in (25), tester_in (14)
+// outputs fsm_lines (26), fsm_state (9), tester_out (30)
 module ratrim_bench_cosim (
-  input  wire [25:0] fsm_in,
+  input  wire [24:0] fsm_in,
   input  wire [13:0] tester_in,
   output wire [25:0] fsm_lines,
-  output wire [9:0]  fsm_state,
+  output wire [8:0]  fsm_state,
   output wire [29:0] tester_out
 );
 

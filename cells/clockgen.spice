@@ -1,28 +1,14 @@
-.subckt clockgen clk run p1 p1b p2 p2b clkd clkhb vdda vddq vddd vss
+.subckt clockgen clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd vss
 
-* CLOCK GATE
-* With run low every clk rise is ignored, and the generator holds p2 high, p1 low and clkd low.
-* run changes only while clk is low, so no partial phase is cut. The gate sits in the first stage
-* as a NAND and as a second device in the level shifter's pull-down, so no stage is added in series.
-XMN1 clkb clk nand vss sg13_hv_nmos w=2u l=0.45u $ stacked pair twice as wide, as strong as one 1u device
-XMN1R nand run vss vss sg13_hv_nmos w=2u l=0.45u
+* INPUT INVERTER
+XMN1 clkb clk vss vss sg13_hv_nmos w=1u l=0.45u
 XMP1 clkb clk vddd vddd sg13_hv_pmos w=2u l=0.4u
-XMP1R clkb run vddd vddd sg13_hv_pmos w=2u l=0.4u $ holds clkb high while the clock is held
 
 * LEVEL SHIFTER
-XMN2 clkhb clk gate vss sg13_hv_nmos w=4u l=0.45u $ stacked pair twice as wide, as strong as one 2u device
-XMN2R gate run vss vss sg13_hv_nmos w=4u l=0.45u
+XMN2 clkhb clk vss vss sg13_hv_nmos w=2u l=0.45u
 XMN3 clkh clkb vss vss sg13_hv_nmos w=2u l=0.45u
 XMP2 clkhb clkh vdda vdda sg13_hv_pmos w=0.5u l=2u $ weak, so the pull-downs win with a 1.08 V gate
-XMP3 clkh clkhb vddq vddq sg13_hv_pmos w=0.5u l=2u $ on VDDQ, which lags VDDA in the ramp
-* POWER-UP STATE
-* The ramp of VDDA couples clkh up through XMP2's gate, and with clkhb loaded by the comparator's
-* latch, clkh won the race and flipped back once VDDD let XMN3 decide it, a regenerative event at
-* low supply that stopped runs. With 25 fF on clkh and its pull-up on the slower VDDQ, clkhb rises
-* with VDDA from the start and the keeper holds clkh low, the state of a low or held clk. In
-* operation the keeper is off whenever clkh rises, since clkhb has fallen first.
-XMN13 clkh clkhb vss vss sg13_hv_nmos w=0.3u l=2u $ weak, so it never slows the rising clkh
-XC1 clkh vss cap_cmim w=4u l=4u $ about 25 fF against about 3 fF of XMP2's gate to VDDA
+XMP3 clkh clkhb vdda vdda sg13_hv_pmos w=0.5u l=2u
 
 * NON-OVERLAP LATCH
 * Each phase starts only once the other phase line itself has fallen, so the gap follows the real

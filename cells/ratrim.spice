@@ -1,8 +1,8 @@
-.subckt ratrim vdda vss vddd clk run iref isens1 isens2 atb clkd cmp en_split en_step en_loadref en_loadsb en_accept en_reject en_bload en_bout en_ax en_rd en_atb en_pin_1 en_sfb_1 en_gfs_1 en_ssb1_1 en_ssb2_1 en_gsb1_1 en_gsb2_1 en_pin_2 en_sfb_2 en_gfs_2 en_ssb1_2 en_ssb2_2 en_gsb1_2 en_gsb2_2 en_sbpark
+.subckt ratrim vdda vss vddd clk iref isens1 isens2 atb clkd cmp en_split en_step en_loadref en_loadsb en_accept en_reject en_bload en_bout en_ax en_rd en_atb en_pin_1 en_sfb_1 en_gfs_1 en_ssb1_1 en_ssb2_1 en_gsb1_1 en_gsb2_1 en_pin_2 en_sfb_2 en_gfs_2 en_ssb1_2 en_ssb2_2 en_gsb1_2 en_gsb2_2 en_sbpark
 
 * BIAS AND CLOCK
 XBIAS iref vbp vbpc vbnc iref_st vddq vdda vss bias
-XCLK clk run p1 p1b p2 p2b clkd clkhb vdda vddq vddd vss clockgen
+XCLK clk p1 p1b p2 p2b clkd clkhb vdda vddq vddd vss clockgen
 
 * CONVERTER
 XST w sbus iref_st split splitb step stepb loadref loadrefb loadsb loadsbb p2 vbp vbpc vbnc vdda vss staircase

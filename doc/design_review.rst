@@ -217,13 +217,3 @@ covering run does not exist yet or its row is not met, the item is listed in sig
        reported its code at the angle that was set. Its tests give a stopped run, a missing
        conversion, a repeated measure and a garbled line, each of which must fail.
      - tests/measure/test_angle_measure.py in make test
-   * - C7
-     - Residual, slow mismatch sample 2: the run stopped at 1.97 us in the supply ramp, where VDDD is
-       0.71 V and the clock generator's level shifter has no state of its own. The same stop met
-       a slow radix run once the clock generator gained its gate.
-     - blocks rows at slow
-     - VDDA's ramp coupled clkh up through XMP2's gate while clkhb, loaded by the comparator's latch,
-       lagged, and the latch flipped back at low supply. clkh now has 25 fF to ground and its pull-up
-       on VDDQ, and a weak keeper gated by clkhb holds it low, so clkhb follows VDDA from 0.8 us and
-       nothing flips (design notes, Simulation). rst_n is held low through the ramp (README, Pins).
-     - residual_offset and radix at every corner and sample

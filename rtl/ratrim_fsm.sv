@@ -2,7 +2,6 @@
 `timescale 1ns / 1ps
 
 module ratrim_fsm (
-  input  logic       clk,
   input  logic       clkd,
   input  logic       rst_n,
   input  logic       mode,
@@ -39,7 +38,6 @@ module ratrim_fsm (
   output logic       gsb2_2,
   output logic       sbpark,
 
-  output logic       run,
   output logic       done,
   output logic [6:0] angle,
   output logic       trim_sdo
@@ -75,9 +73,8 @@ module ratrim_fsm (
     logic           sbpark;
   } lines_t;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [1:0] {
     IDLE,
-    WAKE,
     CHANNEL,
     SHIFT,
     RATIO
@@ -87,17 +84,6 @@ module ratrim_fsm (
   localparam logic [4:0] LAST_REPLAY_CYCLE  = 5'd22;
   localparam logic [4:0] LAST_SHIFT_CYCLE   = 5'd17;
   localparam logic [4:0] LAST_RATIO_CYCLE   = 5'd14;
-
-  // CLOCK
-  // The analog clock runs only while run is high: the clock generator holds p2 high and p1 low
-  // at every other clk rise, and clkd stays low. The FSM then takes clk itself. run changes on
-  // the falling edge, while clk and clkd are both low, so neither the clock generator's gate nor
-  // this OR sees a partial pulse: a rise after run falls comes from clk, and a rise after run
-  // rises comes from clkd, a few ns after clk.
-  logic run_q;
-  logic fsm_clk;
-
-  assign fsm_clk = clkd | (clk & ~run_q);
 
   // STATE
   stage_t     stage_q, stage_d;
@@ -166,7 +152,7 @@ module ratrim_fsm (
       IDLE: begin
         cycle_d = '0;
         if (start) begin
-          stage_d         = WAKE;
+          stage_d         = CHANNEL;
           channel_d       = 1'b0;
           trim_run_d      = mode;
           code1_d         = mode ? '0 : trim1;
@@ -174,13 +160,6 @@ module ratrim_fsm (
           sign_mismatch_d = 1'b0;
           done_d          = 1'b0;
         end
-      end
-
-      // One held cycle in which run rises, so the analog clock runs from the first cycle of the
-      // sequence.
-      WAKE: begin
-        stage_d = CHANNEL;
-        cycle_d = '0;
       end
 
       CHANNEL: begin
@@ -382,7 +361,7 @@ module ratrim_fsm (
   end
 
   // REGISTERS
-  always_ff @(posedge fsm_clk or negedge rst_n) begin
+  always_ff @(posedge clkd or negedge rst_n) begin
     if (!rst_n) begin
       stage_q         <= IDLE;
       channel_q       <= 1'b0;
@@ -425,23 +404,6 @@ module ratrim_fsm (
       large_q         <= large_d;
     end
   end
-
-  // ANALOG CLOCK
-  // Held while the FSM idles or shifts the trim codes out, and running through a sequence and in
-  // the cycle after each one with a test-bus line. The flop sets run for the cycle that follows the
-  // current one, so a sequence's last cycle lowers it, and start, a pin, is not in its cone.
-  logic last_cycle;
-
-  assign last_cycle = (stage_q == CHANNEL && channel_q && trim_run_q && cycle_q == LAST_TRIM_CYCLE) ||
-                      (stage_q == RATIO && cycle_q == LAST_RATIO_CYCLE);
-
-  always_ff @(negedge fsm_clk or negedge rst_n) begin
-    if (!rst_n) run_q <= 1'b0;
-    else        run_q <= ((stage_q == WAKE || stage_q == CHANNEL || stage_q == RATIO) && !last_cycle) ||
-                         lines_q.atb;
-  end
-
-  assign run = run_q;
 
   // OUTPUTS
   // The lines decoded from cmp_q change with it at the clkd edge, as the registered ones do.

@@ -3,22 +3,21 @@
 
 // ivlng hands a vector port to ngspice most significant bit first, so the
 // node lists of the A-card read left to right as these concatenations.
-// fsm_in    {clk, clkd, rst_n, mode, start, test[1:0], trim1[8:0], trim2[8:0], cmp}
+// fsm_in    {clkd, rst_n, mode, start, test[1:0], trim1[8:0], trim2[8:0], cmp}
 // fsm_lines {split, step, loadref, loadsb, accept, reject, bload, bout, ax, rd, atb,
 //            pin_1, sfb_1, gfs_1, ssb1_1, ssb2_1, gsb1_1, gsb2_1,
 //            pin_2, sfb_2, gfs_2, ssb1_2, ssb2_2, gsb1_2, gsb2_2, sbpark}
-// fsm_state {run, done, angle[6:0], trim_sdo}
+// fsm_state {done, angle[6:0], trim_sdo}
 // The outputs take two ports because ivlng carries at most 32 bits in one port
 // and ngspice hangs on a wider one. On the A-card they still form one node list,
 // fsm_lines first.
 module ratrim_fsm_cosim (
-  input  logic [25:0] fsm_in,
+  input  logic [24:0] fsm_in,
   output logic [25:0] fsm_lines,
-  output logic [9:0]  fsm_state
+  output logic [8:0]  fsm_state
 );
 
   ratrim_fsm fsm (
-    .clk      (fsm_in[25]),
     .clkd     (fsm_in[24]),
     .rst_n    (fsm_in[23]),
     .mode     (fsm_in[22]),
@@ -53,7 +52,6 @@ module ratrim_fsm_cosim (
     .gsb1_2   (fsm_lines[2]),
     .gsb2_2   (fsm_lines[1]),
     .sbpark   (fsm_lines[0]),
-    .run      (fsm_state[9]),
     .done     (fsm_state[8]),
     .angle    (fsm_state[7:1]),
     .trim_sdo (fsm_state[0])

@@ -8,10 +8,10 @@ EDGE_US = 0.002
 POWERUP_END_US = 10.0
 POWERUP_STEP_US = 0.05
 SQUARE_PERIOD_US = 1.0
-# The supply bench steps VDDA during channel 1 of its second trim, from 707.5 to 812.5 us. Edges
-# outside that window would only cost time points, so the wave runs from 700.48 to 820.48 us.
-SQUARE_FROM_US = 700.48
-SQUARE_TO_US = 820.48
+# The supply bench steps VDDA during channel 1 of its second trim, from 692.5 to 797.5 us. Edges
+# outside that window would only cost time points, so the wave runs from 685.48 to 805.48 us.
+SQUARE_FROM_US = 685.48
+SQUARE_TO_US = 805.48
 
 
 def pwl(name, nodes, points):

@@ -4,16 +4,12 @@
 module tb_ratrim_fsm;
 
   localparam real    PERIOD_NS         = 5000.0;
-  localparam real    CLKD_NS           = 10.0;       // clkd after clk rises
-  localparam real    CLKD_FALL_NS      = 5.0;        // clkd after clk falls
-  localparam real    MIN_PULSE_NS      = 1000.0;     // shortest high or low time of the FSM's clock
   localparam real    IREF_ST           = 0.708333;   // uA, 17/24 of iref
   localparam real    LSB_DEG           = 2.8125;
   localparam real    FIRST_SAMPLE_GAIN = 0.95;       // slew-limited sample from a discharged gate
   localparam integer SEED              = 20240611;
 
   // DUT
-  logic       clk  = 1'b0;
   logic       clkd = 1'b0;
   logic       rst_n;
   logic       mode;
@@ -27,37 +23,19 @@ module tb_ratrim_fsm;
   logic pin_1, sfb_1, gfs_1, ssb1_1, ssb2_1, gsb1_1, gsb2_1;
   logic pin_2, sfb_2, gfs_2, ssb1_2, ssb2_2, gsb1_2, gsb2_2;
   logic       sbpark;
-  logic       run;
   logic       done;
   logic [6:0] angle;
   logic       trim_sdo;
 
   ratrim_fsm dut (
-    .clk, .clkd, .rst_n, .mode, .start, .test, .trim1, .trim2, .cmp,
+    .clkd, .rst_n, .mode, .start, .test, .trim1, .trim2, .cmp,
     .split, .step, .loadref, .loadsb, .accept, .reject, .bload, .bout, .ax, .rd, .atb,
     .pin_1, .sfb_1, .gfs_1, .ssb1_1, .ssb2_1, .gsb1_1, .gsb2_1,
     .pin_2, .sfb_2, .gfs_2, .ssb1_2, .ssb2_2, .gsb1_2, .gsb2_2, .sbpark,
-    .run, .done, .angle, .trim_sdo
+    .done, .angle, .trim_sdo
   );
 
-  // Stage codes of dut.stage_q
-  localparam integer IDLE = 0, WAKE = 1, CHANNEL = 2, SHIFT = 3, RATIO = 4;
-
-  // CLOCK GENERATOR
-  // clkd follows clk only in a cycle whose clk rise sees run high. Otherwise p1 and p2 keep
-  // still and the FSM takes clk itself.
-  wire  fsm_clk = dut.fsm_clk;
-  logic run_at_rise;   // run as the gate saw it at the last clk rise
-
-  always #(PERIOD_NS / 2.0) clk = ~clk;
-
-  always @(posedge clk) begin
-    run_at_rise = run;
-    if (run === 1'b1)      #CLKD_NS clkd = 1'b1;
-    else if (run !== 1'b0) #CLKD_NS clkd = 1'bx;
-  end
-
-  always @(negedge clk) #CLKD_FALL_NS clkd = 1'b0;
+  always #(PERIOD_NS / 2.0) clkd = ~clkd;
 
   // RESULTS
   integer passed = 0;
@@ -184,23 +162,10 @@ module tb_ratrim_fsm;
     else    cmp = $random(seed);
   endtask
 
-  // With the clock held, p1 stays low and p2 stays high from the last clocked cycle on. No p2
-  // line may be set then or in the cycle before, because a held p2 would carry it on or see it
-  // change.
-  logic [5:0] p2_lines_before = '0;
-
-  task automatic held;
-    logic [5:0] p2_lines;
-    p2_lines = {rd, ax, ssb2_1, gsb2_1, ssb2_2, gsb2_2};
-    if (p2_lines != 0)        model_error("p2 line while the clock is held");
-    if (p2_lines_before != 0) model_error("p2 line in the cycle before the clock is held");
-    cmp = $random(seed);
-  endtask
-
   // SBUS PARK
   // Checked in every cycle, reset included, and every wrong cycle counts as a
   // failure. Right cycles are tallied by stage and sbpark value.
-  integer park_tally [10];   // index 2 * stage + sbpark
+  integer park_tally [8];   // index {stage, sbpark}
 
   task automatic check_park;
     logic expected;
@@ -210,29 +175,21 @@ module tb_ratrim_fsm;
       failed++;
       $display("FAIL at %t: sbpark %b, expected %b", $realtime, sbpark, expected);
     end else if (rst_n === 1'b1) begin
-      park_tally[2 * dut.stage_q + sbpark]++;
+      park_tally[{dut.stage_q, sbpark}]++;
     end
   endtask
 
-  // The phases run only in a cycle in which clkd pulses.
-  always @(posedge fsm_clk) begin
+  always @(posedge clkd) begin
     #10;
     check_park();
     check_warmup();
-    check_clock();
     if (rst_n === 1'b1) begin
-      if (run_at_rise === 1'b1) begin
-        phase1();
-        phase2();
-      end else begin
-        held();
-      end
+      phase1();
+      phase2();
     end
-    p2_lines_before = {rd, ax, ssb2_1, gsb2_1, ssb2_2, gsb2_2};
   end
 
-  // LINES CHANGE ONLY AT THE FSM'S CLOCK
-  // The FSM's clock is clkd, or clk while the analog clock is held.
+  // LINES CHANGE ONLY AT CLKD
   wire [34:0] outputs = {split, step, loadref, loadsb, accept, reject, bload, bout, ax, rd, atb,
                          pin_1, sfb_1, gfs_1, ssb1_1, ssb2_1, gsb1_1, gsb2_1,
                          pin_2, sfb_2, gfs_2, ssb1_2, ssb2_2, gsb1_2, gsb2_2, sbpark,
@@ -240,62 +197,20 @@ module tb_ratrim_fsm;
   realtime last_edge = 0;
   integer  off_edge_changes = 0;
 
-  always @(posedge fsm_clk) last_edge = $realtime;
+  always @(posedge clkd) last_edge = $realtime;
 
   always @(outputs) begin
     if (rst_n === 1'b1 && $realtime != last_edge) begin
       off_edge_changes++;
-      $display("FAIL at %t: outputs changed away from an edge of the FSM's clock", $realtime);
+      $display("FAIL at %t: outputs changed away from a clkd edge", $realtime);
     end
-  end
-
-  // RUN CHANGES ONLY AT A FALLING EDGE
-  // Both clk and clkd must be low then, so the clock generator's gate and the FSM's clock OR
-  // see no partial pulse.
-  realtime last_fall = 0;
-  integer  run_off_fall_changes = 0;
-
-  always @(negedge fsm_clk) last_fall = $realtime;
-
-  always @(run) begin
-    if (rst_n === 1'b1 && ($realtime != last_fall || clk !== 1'b0 || clkd !== 1'b0)) begin
-      run_off_fall_changes++;
-      $display("FAIL at %t: run changed to %b with clk %b and clkd %b, away from a falling edge",
-               $realtime, run, clk, clkd);
-    end
-  end
-
-  // NO SHORT PULSE OF THE FSM'S CLOCK
-  // It may rise with clkd, or with clk in a cycle that the analog clock holds.
-  logic    fsm_clk_level = 1'bx;
-  realtime fsm_clk_change = 0;
-  integer  short_pulses = 0;
-  integer  misplaced_edges = 0;
-
-  always @(posedge fsm_clk) begin
-    if (rst_n === 1'b1 && clkd !== 1'b1 && !(clk === 1'b1 && clkd === 1'b0 && run === 1'b0)) begin
-      misplaced_edges++;
-      $display("FAIL at %t: FSM clock rose with clk %b, clkd %b and run %b", $realtime, clk, clkd,
-               run);
-    end
-  end
-
-  always @(fsm_clk) begin
-    if (!$isunknown({fsm_clk, fsm_clk_level}) && $realtime - fsm_clk_change < MIN_PULSE_NS) begin
-      short_pulses++;
-      $display("FAIL at %t: FSM clock %b for only %.1f ns", $realtime, fsm_clk_level,
-               $realtime - fsm_clk_change);
-    end
-    fsm_clk_level  = fsm_clk;
-    fsm_clk_change = $realtime;
   end
 
   // CHANNEL WARM-UP
   // The bench counts every run's cycles itself and checks the whole line set
-  // in c0..c2 of each channel sequence, trim and conversion alike. Cycle 0 of
-  // a run is the held wake cycle.
-  localparam integer TRIM_RUN_CYCLES       = 61;
-  localparam integer CONVERSION_RUN_CYCLES = 62;
+  // in c0..c2 of each channel sequence, trim and conversion alike.
+  localparam integer TRIM_RUN_CYCLES       = 60;
+  localparam integer CONVERSION_RUN_CYCLES = 61;
   localparam integer TRIM_CHANNEL_CYCLES   = 21;
   localparam integer REPLAY_CHANNEL_CYCLES = 23;
 
@@ -304,7 +219,7 @@ module tb_ratrim_fsm;
   integer runs_started [2];   // index mode
   integer warmup_tally [4];   // index {mode, channel}
 
-  always @(posedge fsm_clk) begin
+  always @(posedge clkd) begin
     if (rst_n !== 1'b1) begin
       run_cycle = -1;
     end else if (run_cycle >= 0) begin
@@ -336,11 +251,11 @@ module tb_ratrim_fsm;
     logic [25:0] expected;
     real         g_held;
 
-    if (run_cycle < 1) return;
+    if (run_cycle < 0) return;
     length = run_is_trim ? TRIM_CHANNEL_CYCLES : REPLAY_CHANNEL_CYCLES;
-    if (run_cycle > 2 * length) return;
-    channel = (run_cycle > length);
-    cycle   = (run_cycle - 1) % length;
+    if (run_cycle >= 2 * length) return;
+    channel = (run_cycle >= length);
+    cycle   = run_cycle % length;
     if (cycle > 2) return;
 
     expected = warmup_lines(cycle, channel);
@@ -354,64 +269,6 @@ module tb_ratrim_fsm;
       $display("FAIL at %t: warm-up left G%0d %f and B %f", $realtime, channel + 1, g_held, b);
     end else begin
       warmup_tally[{run_is_trim, channel}]++;
-    end
-  endtask
-
-  // ANALOG CLOCK
-  // A cycle has p1 when its clk rise sees run high. Against the bench's own count, run must then
-  // be low in reset, in the wake cycle, in the shift-out and in idle, high in every channel and
-  // ratio cycle after the wake cycle, and high in idle after a cycle with a test-bus line. Every
-  // wrong cycle counts as a failure. p1 is also tallied by the FSM's own stage.
-  localparam integer TRIM_CLOCKED_CYCLES = 2 * TRIM_CHANNEL_CYCLES;   // after the wake cycle
-
-  string  role_names [6] = '{"reset", "idle", "test-bus", "wake", "channel or ratio", "shift-out"};
-  logic   atb_before = 1'b0;   // a test-bus line was set in the cycle before
-  integer clock_tally [6];     // right cycles, index role
-  integer p1_tally [5];        // index stage
-  integer run_tally [2];       // right cycles, index run
-  integer wake_tally = 0;
-
-  task automatic check_clock;
-    integer role;
-    logic   run_expected;
-
-    if (rst_n !== 1'b1) begin
-      role = 0; run_expected = 1'b0;
-    end else if (run_cycle < 0) begin
-      role = (atb || atb_before) ? 2 : 1; run_expected = atb_before;
-    end else if (run_cycle == 0) begin
-      role = 3; run_expected = 1'b0;
-    end else if (!run_is_trim || run_cycle <= TRIM_CLOCKED_CYCLES) begin
-      role = 4; run_expected = 1'b1;
-    end else begin
-      role = 5; run_expected = 1'b0;
-    end
-
-    if (run_at_rise !== run_expected) begin
-      failed++;
-      $display("FAIL at %t: run %b at the clk rise, in a cycle of type %s", $realtime, run_at_rise,
-               role_names[role]);
-    end else begin
-      clock_tally[role]++;
-      run_tally[run_at_rise]++;
-    end
-    if (rst_n === 1'b1) p1_tally[dut.stage_q] += (run_at_rise === 1'b1);
-    atb_before = (atb === 1'b1);
-
-    // Wake cycle, then channel 1 from c0
-    if (run_cycle == 0) begin
-      if (dut.stage_q != WAKE || outputs[34:9] !== 26'd1) begin
-        failed++;
-        $display("FAIL at %t: wake cycle in stage %0d with lines %b", $realtime, dut.stage_q,
-                 outputs[34:9]);
-      end else begin
-        wake_tally++;
-      end
-    end
-    if (run_cycle == 1 && (dut.stage_q != CHANNEL || dut.cycle_q != 0 || dut.channel_q != 0)) begin
-      failed++;
-      $display("FAIL at %t: cycle after wake in stage %0d, CH(%0d) c%0d", $realtime, dut.stage_q,
-               dut.channel_q + 1, dut.cycle_q);
     end
   endtask
 
@@ -448,14 +305,14 @@ module tb_ratrim_fsm;
 
   // SEQUENCES
   task automatic wait_cycles(input integer count);
-    repeat (count) @(negedge fsm_clk);
+    repeat (count) @(negedge clkd);
   endtask
 
   task automatic launch(input logic run_mode);
-    @(negedge fsm_clk);
+    @(negedge clkd);
     mode  = run_mode;
     start = 1'b1;
-    @(negedge fsm_clk);
+    @(negedge clkd);
     start = 1'b0;
     mode  = $random(seed);
   endtask
@@ -465,7 +322,7 @@ module tb_ratrim_fsm;
     shifted = '0;
     while (!done && cycles < 200) begin
       shifted = {shifted[16:0], trim_sdo};
-      @(negedge fsm_clk);
+      @(negedge clkd);
       cycles++;
     end
   endtask
@@ -485,7 +342,7 @@ module tb_ratrim_fsm;
     fused2    = shifted[8:0];
     expected1 = ideal_trim(offset1);
     expected2 = ideal_trim(offset2);
-    check(cycles == TRIM_RUN_CYCLES, $sformatf("%s trim took %0d cycles", label, cycles));
+    check(cycles == 60, $sformatf("%s trim took %0d cycles", label, cycles));
     check(fused1 == expected1, $sformatf("%s trim1 %b, expected %b", label, fused1, expected1));
     check(fused2 == expected2, $sformatf("%s trim2 %b, expected %b", label, fused2, expected2));
     $display("%s: radix %.3f offsets %+.3f %+.3f uA, trim1 %b_%b trim2 %b_%b, residual %+.2f %+.2f nA",
@@ -526,7 +383,7 @@ module tb_ratrim_fsm;
     if (error > 64) error = 128 - error;
     if (error > worst_error) worst_error = error;
     check(error <= 1, $sformatf("%s theta %.2f deg: angle %0d, expected %0d", label, theta, angle, expected));
-    check(cycles == CONVERSION_RUN_CYCLES, $sformatf("%s conversion took %0d cycles", label, cycles));
+    check(cycles == 61, $sformatf("%s conversion took %0d cycles", label, cycles));
 
     // S holds sigma*s and G holds -sigma*s after the replay
     sigma1  = fused1[8] ? -1.0 : 1.0;
@@ -588,9 +445,6 @@ module tb_ratrim_fsm;
     foreach (park_tally[i]) park_tally[i] = 0;
     foreach (runs_started[i]) runs_started[i] = 0;
     foreach (warmup_tally[i]) warmup_tally[i] = 0;
-    foreach (clock_tally[i]) clock_tally[i] = 0;
-    foreach (p1_tally[i]) p1_tally[i] = 0;
-    foreach (run_tally[i]) run_tally[i] = 0;
     wait_cycles(3);
     rst_n = 1'b1;
     wait_cycles(2);
@@ -606,39 +460,14 @@ module tb_ratrim_fsm;
     run_case(-0.60,  0.60, 1.2, 0.545, 64, "radix 0.545");
 
     check(model_errors == 0, $sformatf("%0d illegal line combinations", model_errors));
-    check(off_edge_changes == 0, $sformatf("%0d output changes away from the FSM's clock",
-                                           off_edge_changes));
-    check(park_tally[2 * IDLE] > 0 && park_tally[2 * IDLE + 1] > 0, "sbpark both ways in idle");
-    check(park_tally[2 * WAKE + 1] > 0, "sbpark in the wake cycle");
-    check(park_tally[2 * CHANNEL] > 0 && park_tally[2 * CHANNEL + 1] > 0,
-          "sbpark both ways in the channel sequence");
-    check(park_tally[2 * SHIFT + 1] > 0, "sbpark during the shift-out");
-    check(park_tally[2 * RATIO] > 0 && park_tally[2 * RATIO + 1] > 0,
-          "sbpark both ways in the ratio conversion");
-    $display("sbpark cycles, off and on: idle %0d %0d, wake %0d %0d, channel %0d %0d, shift %0d %0d, ratio %0d %0d",
-             park_tally[0], park_tally[1], park_tally[2], park_tally[3], park_tally[4],
-             park_tally[5], park_tally[6], park_tally[7], park_tally[8], park_tally[9]);
-
-    // Analog clock
-    check(run_off_fall_changes == 0, $sformatf("%0d run changes away from a falling edge",
-                                               run_off_fall_changes));
-    check(short_pulses == 0, $sformatf("%0d pulses of the FSM's clock shorter than %.0f ns",
-                                       short_pulses, MIN_PULSE_NS));
-    check(misplaced_edges == 0, $sformatf("%0d rises of the FSM's clock away from clkd or a held clk",
-                                          misplaced_edges));
-    check(p1_tally[WAKE] == 0, $sformatf("p1 in %0d wake cycles", p1_tally[WAKE]));
-    check(p1_tally[SHIFT] == 0, $sformatf("p1 in %0d shift-out cycles", p1_tally[SHIFT]));
-    check(wake_tally == runs_started[0] + runs_started[1],
-          $sformatf("wake cycle right in %0d of %0d runs", wake_tally,
-                    runs_started[0] + runs_started[1]));
-    foreach (clock_tally[i])
-      check(clock_tally[i] > 0, $sformatf("%0d right %s cycles", clock_tally[i], role_names[i]));
-    check(run_tally[0] > 0 && run_tally[1] > 0, "run right both ways");
-    $display("clock cycles right: reset %0d, idle %0d, test-bus %0d, wake %0d, channel or ratio %0d, shift-out %0d",
-             clock_tally[0], clock_tally[1], clock_tally[2], clock_tally[3], clock_tally[4],
-             clock_tally[5]);
-    $display("p1 by stage: idle %0d, wake %0d, channel %0d, shift %0d, ratio %0d",
-             p1_tally[IDLE], p1_tally[WAKE], p1_tally[CHANNEL], p1_tally[SHIFT], p1_tally[RATIO]);
+    check(off_edge_changes == 0, $sformatf("%0d output changes away from clkd", off_edge_changes));
+    check(park_tally[0] > 0 && park_tally[1] > 0, "sbpark both ways in idle");
+    check(park_tally[2] > 0 && park_tally[3] > 0, "sbpark both ways in the channel sequence");
+    check(park_tally[5] > 0, "sbpark during the shift-out");
+    check(park_tally[6] > 0 && park_tally[7] > 0, "sbpark both ways in the ratio conversion");
+    $display("sbpark cycles, off and on: idle %0d %0d, channel %0d %0d, shift %0d %0d, ratio %0d %0d",
+             park_tally[0], park_tally[1], park_tally[2], park_tally[3],
+             park_tally[4], park_tally[5], park_tally[6], park_tally[7]);
     for (int m = 0; m < 2; m++)
       check(runs_started[m] > 0 && warmup_tally[2 * m] == 3 * runs_started[m] &&
             warmup_tally[2 * m + 1] == 3 * runs_started[m],

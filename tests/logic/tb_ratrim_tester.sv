@@ -3,12 +3,10 @@
 
 module tb_ratrim_tester;
 
-  localparam real    PERIOD_NS    = 5000.0;
-  localparam real    CLKD_NS      = 150.0;    // clkd after clk rises
-  localparam real    CLKD_FALL_NS = 10.0;     // clkd after clk falls
-  localparam real    MIN_PULSE_NS = 1000.0;   // shortest high or low time of the FSM's clock
-  localparam integer SEED         = 99;
-  localparam integer CONVERSIONS  = 0;        // the zero-field sequence takes no count
+  localparam real    PERIOD_NS = 5000.0;
+  localparam real    CLKD_NS   = 150.0;    // clkd after clk rises
+  localparam integer SEED      = 99;
+  localparam integer CONVERSIONS = 0;      // the zero-field sequence takes no count
 
   `include "tester_top.svh"
 
@@ -73,7 +71,7 @@ module tb_ratrim_tester;
   integer line_cycles = 0;
   integer parked_cycles = 0;
 
-  always @(posedge fsm_clk or negedge rst_n) released <= (rst_n === 1'b1);
+  always @(posedge clkd or negedge rst_n) released <= (rst_n === 1'b1);
 
   always @(negedge clk) begin
     if (fsm_lines !== named_lines) begin
@@ -108,8 +106,6 @@ module tb_ratrim_tester;
     check(fsm_lines == 26'd1, $sformatf("lines %b after the test bus", fsm_lines));
     check(parked_cycles > 0 && parked_cycles < line_cycles,
           $sformatf("sbpark on in %0d of %0d cycles", parked_cycles, line_cycles));
-    check_clock(3, 1);
-    check(clocked_cycles[STAGE_IDLE] > 0, "idle clocked while S1 or S2 is on atb");
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -3,12 +3,10 @@
 
 module tb_ratrim_tester_angle;
 
-  localparam real    PERIOD_NS    = 5000.0;
-  localparam real    CLKD_NS      = 150.0;    // clkd after clk rises
-  localparam real    CLKD_FALL_NS = 10.0;     // clkd after clk falls
-  localparam real    MIN_PULSE_NS = 1000.0;   // shortest high or low time of the FSM's clock
-  localparam integer SEED         = 7;
-  localparam integer CONVERSIONS  = 3;
+  localparam real    PERIOD_NS   = 5000.0;
+  localparam real    CLKD_NS     = 150.0;
+  localparam integer SEED        = 7;
+  localparam integer CONVERSIONS = 3;
 
   `include "tester_top.svh"
 
@@ -48,13 +46,12 @@ module tb_ratrim_tester_angle;
                                              CONVERSIONS));
     check(trim_mode[0] && !field_run[0] && position_run[0] == 0,
           "trim at position 0 without field");
-    for (int index = 1; index <= CONVERSIONS; index++) begin
-      check(!trim_mode[index] && field_run[index], $sformatf("conversion %0d with field", index));
-      check(position_run[index] == index, $sformatf("conversion %0d at position %0d", index,
-                                                    position_run[index]));
-      check(held[index], $sformatf("position and field of conversion %0d settled and held", index));
+    for (int run = 1; run <= CONVERSIONS; run++) begin
+      check(!trim_mode[run] && field_run[run], $sformatf("conversion %0d with field", run));
+      check(position_run[run] == run, $sformatf("conversion %0d at position %0d", run,
+                                                position_run[run]));
+      check(held[run], $sformatf("position and field of conversion %0d settled and held", run));
     end
-    check_clock(CONVERSIONS + 1, 1);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

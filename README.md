@@ -29,9 +29,6 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 - Comparator with a replica trip point, an auto-zeroed integrating stage and a latch that regenerates
   each decision before the FSM takes it in a single flop.
 - Switch drivers on VDDQ, an RC-filtered copy of VDDA, with every copier sampling at a p1 end.
-- An analog clock that stands still while the FSM idles or shifts the trim codes out: the clock
-  generator holds p2 high and p1 low, and the FSM runs on clk itself (doc/timing.md).
-- A clock generator whose level shifter comes up in the state of a low clock as the supplies ramp.
 
 ## Results
 
@@ -126,7 +123,7 @@ listed in signoff/pending, which `make test` prints.
 | vdda, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddd | supply | 1.08 to 1.32 V | logic supply |
 | clk | in | VDDD | 200 kHz clock |
-| rst_n | in | VDDD | asynchronous reset, active low; held low through the supply ramp |
+| rst_n | in | VDDD | asynchronous reset, active low |
 | mode | in | VDDD | 0 converts, 1 trims, sampled at start |
 | start | in | VDDD | starts one trim or one conversion, ignored while busy |
 | done | out | VDDD | result valid, held until the next start |

@@ -67,24 +67,6 @@ the flow must hold every FSM output to 5.5 ns from the clkd pin at its slow corn
 propagated, which leaves 0.3 ns below the smallest budget. Note that a heavier clkd net than the 50 fF
 of both benches raises clkd later and shortens its advance on p1.
 
-## The held clock
-
-While the FSM idles, shifts the trim codes out or waits for a start, it lowers run, and the clock
-generator ignores clk: p1 stays low, p2 high and clkd low. The FSM is then clocked by clk itself,
-through `clkd | (clk & ~run)` in the RTL. run leaves a flop on the falling edge of that clock, so it
-changes only while clk and clkd are both low, and neither the clock generator's gate nor the OR sees
-a partial pulse. A sequence starts with one held wake cycle in which run rises; its first cycle then
-runs with the clock generator, and the FSM moves from clk to clkd, a few ns later in the same cycle.
-
-In the first period after a hold, clkd leads p1 by a little less than in a running one. The clockgen
-bench, which holds the clock for three periods, read clkd before p1 in that period as 7.62, 6.57 and
-9.08 ns (tt, slow, fast) and 12.15, 6.21 and 10.90 ns at crossings A, B and C, 0.14 to 0.29 ns less
-than in its first running period, which read as in the table above to 0.05 ns (schematic runs of
-`signoff sim tests/crossings/crossings.toml clockgen` at each corner, without mismatch, 65d9bb6).
-Taken off the budgets above, that leaves at least 5.67 ns at crossing B, so the flow's 5.5 ns covers
-that period too. While held, p1 stayed below 3 uV, p2 above 98% of the highest VDDQ of the run, and
-clkd below 0.3 uV at all six corners.
-
 ## The comparator decision
 
 The FSM takes cmp in one flop at clkd, and every use of a read (code bit, accept and reject, signs,
