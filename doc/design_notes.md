@@ -317,6 +317,63 @@ schematic simulations at the typical corner unless a note says otherwise.
   so only fewer transitions in series help. What is left after a clk edge is the clk ramp with the
   falling phase, clkd and the FSM lines, then after the gap the rising phase and the switch drivers.
 
+- We tried an analog clock held while the FSM idles or shifts the trim codes out (cf39360 to
+  fc32c7d). The FSM lowers a run line there, the clock generator ignores clk with p2 high and p1 low,
+  the FSM takes clk itself through `clkd | (clk & ~run)`, and a held wake cycle precedes each
+  sequence. The clock generator gated clk in its first NAND and in the level shifter's pull-down,
+  three devices more and no stage more in series. The residual deck at tt without mismatch took
+  84,462 time points and 389 s against 91,235 and 467 s with the running clock, and read 4.876 and
+  6.598 nA against 4.873 and 6.605 nA (hand runs, extracted blocks, KLU). A held cycle still cost
+  about 140 time points, 100 of them from the 50 ns step limit.
+- The first cut registered run from the stage of the running cycle, so the clock generator followed
+  the stage one cycle late and the first shift-out cycle still had its phases. The logic bench caught
+  it with its new checks of run at every clk rise, and run was then registered for the next cycle.
+- At fast that held residual run took 1,097 s against 887 s with the running clock. Over 240 to
+  290 us of the fast run, most of it in the held shift-out, KLU took 26 Newton iterations a time
+  point, and node voltages that should stand still (VDDQ, a driver's swb, the noise node of a PSP
+  device) jittered by tens of uV from step to step, so the step seldom grew past 12 ns. The default
+  solver took 91,517 iterations and 108 s for the first 290 us at fast, against 222,382 and 247 s
+  with KLU; at slow 129 s against 130 s, and at tt 130 s against 118 s (hand runs of the residual
+  deck without mismatch, extracted blocks, first cut of the held clock). The whole-circuit decks use
+  the default solver again, with the running clock as well.
+- With the gate, the radix run of slow mismatch sample 4 stopped with 'Timestep too small' at 1.98 us
+  in the supply ramp, the stop of design review C7 in another run. A waveform of the whole circuit
+  in the ramp (angle deck at slow) showed the cause: VDDA couples clkh up through XMP2's gate, clkhb
+  carries the comparator's latch and its wire and lags, so clkh wins the race of the two pull-ups, and
+  once VDDD is high enough XMN3 flips the latch back through mid-rail at low supply. Three attempts,
+  each a hand run of the runs that stopped (extracted blocks):
+  - A weak keeper from clkh to ground gated by clkhb (2509a0e). The five slow radix runs went through,
+    but the angle run at slow stopped at 2.13 us: clkhb never rose, so the keeper never turned on.
+  - The keeper, with clkh's pull-up on VDDQ, which lags VDDA in the ramp. clkh still rose to about a
+    third of VDDA by coupling, and slow radix sample 5 stopped at 1.31 us as the latch flipped.
+  - The keeper, the pull-up on VDDQ, and 25 fF from clkh to ground (65d9bb6). clkh stayed below 0.08 V
+    and clkhb followed VDDA from 0.8 us in the angle deck and the radix deck at slow, with no flip,
+    and the clockgen bench read the same gaps and leads to 0.05 ns.
+- With that cell the radix run of slow mismatch sample 2 stopped at 200.01 us, 10 ns after a clk rise,
+  as p1n rose and the sequencer's lines settled: the time step fell from 0.77 ns to 6e-20 s with the
+  cause unrecorded. itl4 = 50, minbreak = 10 ps and gmin = 1e-11 stopped at the same place; chgtol of
+  1e-15 went through with 64% more time points, and trtol 5 with 10% more. At trtol 5 all fifteen
+  radix runs went through, with c_eff and b within 0.0001 of the runs at 7 (hand runs, extracted
+  blocks, 65d9bb6 with the radix deck at 5).
+- A whole sign-off run of 55e2636 on 6 cores (clean clone, empty HOME, taskset -c 2-7) took 34 min
+  of wall time and 163 CPU minutes, against 314 for the CI of 9544fdf on 8 cores, but it missed
+  rows that the running clock meets:
+  - supply_step read 7.39 nA at slow (3.96 nA at 4b1e0b2). The clean trim of channel 1 rejected its
+    bit 1 and read 8.4 nA after the replay, where an exact SAR leaves less than a last weight, so
+    its comparator decided that bit with an error of about 5 nA. The stepped trim accepted it and
+    read 1.0 nA. With the real driver's edges the comparator_decision bench's small read flips at
+    2.0 to 5.4 nA (Comparator, above), which is the same size.
+  - The residual row held, but read 3.9 to 10.7, 2.3 to 7.9 and 7.3 to 12.1 nA at tt, slow and fast.
+  - The nine-conversion angle run ended before its last conversion: with the wake cycle a conversion
+    takes 325 us from start to start, and the deck's stop time allowed 320.
+  - Two staircase runs (tt sample 5, fast sample 2) read only five of their six steps: the
+    sequencer counts clkd from time zero, and with the new power-up one clkd edge less came before
+    the clock started, so the sixth step fell after the 87 us stop.
+  The held clock is therefore not kept, and the macro returns to the clock generator and FSM of
+  9544fdf. Taking it up again needs the comparator's decision error under real edges found and
+  removed first (the held clock changes which decisions land near a threshold), the angle deck's
+  stop at 350 + 325 us a conversion, and a staircase sequencer that counts from the clock's start.
+
 ## Benches
 
 - `.options klu` cut a supply run at tt from 1,020 s to 942 s with the same 128,400 time points, and
@@ -371,3 +428,8 @@ schematic simulations at the typical corner unless a note says otherwise.
   supply ramp and read 3.7 nA at worst, and the row holds at every corner and sample (4.6 to 7.3,
   2.5 to 3.7 and 6.6 to 10.5 nA at tt, slow and fast, extracted blocks). The level shifter still has
   no defined state with VDDD near 0.7 V, so that stop may come back with another netlist.
+- The clockgen bench's .nodeset took its levels from {vdd}, and ngspice 45 stopped with '.nodeset
+  syntax error' on the line with the value substituted, so the bench did not run. The guess is now
+  written as 3.3 V, which serves every supply corner as a starting point.
+- The KLU line above (`.options klu` in the whole-circuit decks) was measured at tt only. At fast it
+  cost 2.3 times the CPU of the default solver (Simulation, above), so it is gone.
