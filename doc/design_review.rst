@@ -217,3 +217,14 @@ covering run does not exist yet or its row is not met, the item is listed in sig
        reported its code at the angle that was set. Its tests give a stopped run, a missing
        conversion, a repeated measure and a garbled line, each of which must fail.
      - tests/measure/test_angle_measure.py in make test
+   * - C8
+     - The CI of 35ca0e7 took 148 minutes of wall time and 293 CPU minutes on 2 cores, against the
+       120 minutes of CI.
+     - nothing lands from a 2-core machine
+     - The angle rows share one trim (locked rows), the supply bench's square wave has edges only in
+       its stepped window, and the whole-circuit decks use the default sparse solver, which took
+       less than half of KLU's CPU time at fast (design notes, Simulation). An analog clock held while
+       the FSM idles was tried and not kept: it cut the residual runs by about a tenth more but
+       moved supply_step at slow to 7.39 nA.
+     - clean-clone CI of 6c54939 under taskset -c 0,1: 1 h 29 min and 176 CPU minutes (README,
+       Simulation cost)

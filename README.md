@@ -32,7 +32,8 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 
 ## Results
 
-Every figure names its bench, its corner and the commit of the run, and whether it comes from the
+Every figure names its bench, its corner and the commit of the run (6c54939: a whole `make test` on a
+clean clone, on 6 cores and again on 2), and whether it comes from the
 schematic, an extracted layout or the model. The staircase and the accumulator are drawn. Their own
 rows are judged on Magic's extraction of each block, and every whole-circuit bench simulates both
 blocks from their extracted layout with the fingers merged (scripts/merge_fingers.py), around the
@@ -41,21 +42,21 @@ below). The rows that are not met or not run yet are listed in signoff/pending.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees, one trim, nine conversions in turn | at most 1 LSB | 0 LSB at each, except 1 LSB at 62 and 289 degrees | angle, tt, 4b1e0b2 | extracted blocks |
-| angle code error at 3 and 133 degrees, one trim, two conversions in turn | at most 1 LSB | 0 LSB at both, codes 1 and 47 (fast) | angle, fast, 4b1e0b2 | extracted blocks |
-| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways, code 15 | angle_review, tt, 4b1e0b2 | extracted blocks |
-| active supply current during the conversions, both supplies (a) | at most 80 uA | 51.9 uA over the nine typical conversions (tt), 51.0 uA (fast) | angle, tt and fast, 4b1e0b2 | extracted blocks |
+| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees, one trim, nine conversions in turn | at most 1 LSB | 0 LSB at each, except 1 LSB at 62 and 289 degrees (codes 21 and 103 for 22 and 102) | angle, tt, 6c54939 | extracted blocks |
+| angle code error at 3 and 133 degrees, one trim, two conversions in turn | at most 1 LSB | 0 LSB at both, codes 1 and 47, at tt, slow and fast | angle, tt, slow and fast, 6c54939 | extracted blocks |
+| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways | angle_review, tt, 6c54939 | extracted blocks |
+| active supply current during the conversions, both supplies (a) | at most 80 uA | 51.9 uA over the nine typical conversions | angle, tt, 6c54939 | extracted blocks |
 | fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000011 and 1_11101010 (tt), 0_11000011 and 1_11101001 (fast) | angle, 4b1e0b2 | extracted blocks |
-| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5215 (tt), 0.5192 to 0.5213 (slow), 0.5198 to 0.5217 (fast) | radix, 4b1e0b2 | extracted blocks |
-| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 0.9999 to 1.0001 (tt), 1.0002 to 1.0004 (slow), 0.9997 to 1.0000 (fast) | radix, 4b1e0b2 | extracted blocks |
+| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5215 (tt), 0.5192 to 0.5212 (slow), 0.5198 to 0.5217 (fast) | radix, 6c54939 | extracted blocks |
+| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 0.9999 to 1.0001 (tt), 1.0002 to 1.0004 (slow), 0.9996 to 1.0000 (fast) | radix, 6c54939 | extracted blocks |
 | transfer offset of the accumulator, five mismatch samples | | 0.93 to 1.37 nA (tt), 0.83 to 1.19 nA (slow), 1.87 to 2.43 nA (fast) | radix, fcdf8fc | extracted blocks |
 | first weight and trim range of eight weights, five mismatch samples | range at least 0.645 uA | 0.329 to 0.349 uA and 0.681 to 0.725 uA (tt), 0.330 to 0.351 and 0.683 to 0.729 uA (slow), 0.328 to 0.345 and 0.679 to 0.717 uA (fast) | radix, fcdf8fc | extracted blocks |
 | ratio of successive weights of the staircase, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5204 (tt), 0.5194 to 0.5206 (slow), 0.5198 to 0.5209 (fast) | staircase, fcdf8fc | extracted |
 | effective radix through the accumulator (0.52 over b), five mismatch samples | 0.505 to 0.545 | 0.5202 (tt), 0.5200 to 0.5201 (slow), 0.5204 to 0.5205 (fast) | accumulator, fcdf8fc | extracted |
-| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 4.6 to 7.3 nA (tt), 2.5 to 3.7 nA (slow), 6.6 to 10.5 nA (fast) | residual, 4b1e0b2 | extracted blocks |
+| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 4.6 to 7.3 nA (tt), 2.5 to 3.7 nA (slow), 6.4 to 10.5 nA (fast) | residual, 6c54939 | extracted blocks |
 | sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.27 to 1.36 V (channel 2) | residual, all corners, 4b1e0b2 | extracted blocks |
-| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 0.0036 nA (tt), 3.96 nA (slow), 0.030 nA (fast) | supply, 4b1e0b2 | extracted blocks |
-| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.0 deg (slow), 88.7 deg (fast) | stability, fcdf8fc | schematic |
+| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 0.0027 nA (tt), 3.96 nA (slow), 0.0065 nA (fast) | supply, 6c54939 | extracted blocks |
+| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.0 deg (slow), 88.7 deg (fast) | stability, 6c54939 | schematic |
 | comparator offset with A's I/O capacitance on x | 2 nA budget | -0.15 nA (tt), 0.20 nA (slow), -0.23 nA (fast) | comparator, d8603bc | schematic |
 | comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.49 nA (tt), 0.58 nA (slow), 0.82 nA (fast) | comparator, d8603bc | schematic |
 | input band of a small read after -0.7 or +0.7 uA in which cmp is not settled 1 ns before clkd | at most 0.01 nA | below the bench's 0.002 nA bracket at tt, slow and fast; cmp settled 3.06, 4.02 and 2.28 ns before clkd at the band's edges | comparator_decision, 4b1e0b2 | schematic |
@@ -73,34 +74,35 @@ doc/staircase_layout.png and doc/accumulator_layout.png.
 
 ## Simulation cost
 
-The macro holds 326 MOS devices with the drawn blocks' fingers merged (322 in d8603bc, whose clock
-generator had four fewer). The whole-circuit benches run at trtol 7 with a maximum step of 50 ns and
-the KLU solver, at about 425 to 440 time points a clock cycle in the CI run of d8603bc. The angle rows share one trim: the typical run converts nine angles in turn (642 cycles) and
-each corner run two (194 cycles). `make test` ends by printing the table below for its own run, made
-by scripts/cost_table.py from the run logs that signoff leaves in build/signoff. The seconds are
-ngspice's elapsed time of each run.
+The macro holds 326 MOS devices with the drawn blocks' fingers merged (the cost table counts 328 in a
+whole-circuit deck, with the bench's own devices). The whole-circuit benches run at trtol 7 with a
+maximum step of 50 ns and the default sparse solver, at about 450 to 460 time points a clock cycle.
+KLU, which they used before, ran a tenth faster at tt but 2.3 times slower at fast (design notes,
+Simulation). The angle rows share one trim: the typical run converts nine angles in turn (642
+cycles) and each corner run two (194 cycles). `make test` ends by printing the table below for its
+own run, made by scripts/cost_table.py from the run logs that signoff leaves in build/signoff. The
+seconds are ngspice's elapsed time of each run.
 
-The table is from the clean-clone CI run of d8603bc with an empty HOME under `taskset -c 0,1`, as a
-2-core machine runs it. It took 2 h 12 min of wall time and 255 CPU minutes (user time), and ended in
-SIGNOFF FAIL, because d8603bc carried a clock generator that was then taken out (a radix run at slow
-stopped in the power-up, design notes, Simulation). 4b1e0b2 returns to the clock generator of the
-earlier runs, whose whole-circuit runs took about 7% more time points in a paired comparison. On
-8 cores the CI of fcdf8fc took 43.6 minutes of wall time and 281 CPU minutes. A 2-core CI within
-the 120 minutes of CI is not reached yet, so simulation-cost stays in signoff/pending.
+The table is from the clean-clone CI run of 6c54939 with an empty HOME under `taskset -c 0,1`, as a
+2-core machine runs it: 1 h 29 min of wall time and 176 CPU minutes (user time), exit 0, with SIGNOFF
+OPEN for the whole circuit and SIGNOFF PASS for both drawn blocks. The same commit on 6 cores of the
+same machine (taskset -c 2-7, at the same time) took 32.6 minutes of wall time and 170 CPU minutes.
+On 8 cores the CI of fcdf8fc took 43.6 minutes and 281 CPU minutes, with KLU. An analog clock held
+while the FSM idles was tried and is not in the macro (design notes, Simulation).
 
 | configuration and bench | runs | stopped | MOS devices | clock cycles | time points a cycle | seconds a run | minutes in all |
 |---|---|---|---|---|---|---|---|
-| ratrim angle | 4 | 0 | 322 | 194 to 642 | 425 to 436 | 492 to 1,715 | 60.8 |
-| ratrim angle_review | 2 | 0 | 322 | 130 | 425 | 339 to 355 | 11.6 |
-| ratrim comparator | 3 | 0 | 114 | - | - | 58 to 70 | 3.1 |
-| ratrim comparator_decision | 3 | 0 | 74 | - | - | 77 to 79 | 3.9 |
-| ratrim radix | 15 | 1 | 146 | 41 | 364 to 381 | 2 to 46 | 10.1 |
-| ratrim residual | 9 | 0 | 322 | 202 | 420 to 437 | 491 to 1,111 | 104.0 |
-| ratrim stability | 3 | 0 | 65 | - | - | 0.5 to 0.6 | 0.0 |
-| ratrim supply | 3 | 0 | 322 | 271 | 428 to 443 | 711 to 1,453 | 48.2 |
-| ratrim_accumulator accumulator | 15 | 0 | 212 | 22 | 379 to 396 | 33 to 37 | 8.7 |
-| ratrim_staircase staircase | 15 | 0 | 202 | 15 | 408 to 421 | 22 to 24 | 5.8 |
-| all runs | | | | | | | 256.2 |
+| ratrim angle | 4 | 0 | 328 | 194 to 642 | 451 to 460 | 412 to 1,384 | 44.2 |
+| ratrim angle_review | 2 | 0 | 328 | 130 | 456 | 305 to 310 | 10.2 |
+| ratrim comparator | 3 | 0 | 114 | - | - | 42 to 52 | 2.3 |
+| ratrim comparator_decision | 3 | 0 | 80 | - | - | 65 to 68 | 3.3 |
+| ratrim radix | 15 | 0 | 152 | 41 | 397 to 402 | 33 to 37 | 8.7 |
+| ratrim residual | 9 | 0 | 328 | 202 | 446 to 456 | 400 to 442 | 63.2 |
+| ratrim stability | 3 | 0 | 65 | - | - | 0.3 to 0.4 | 0.0 |
+| ratrim supply | 3 | 0 | 328 | 271 | 455 to 463 | 628 to 653 | 31.9 |
+| ratrim_accumulator accumulator | 15 | 0 | 218 | 22 | 410 to 419 | 28 to 30 | 7.2 |
+| ratrim_staircase staircase | 15 | 0 | 208 | 15 | 442 to 446 | 19 to 22 | 5.0 |
+| all runs | | | | | | | 176.1 |
 
 ## Use
 
