@@ -32,13 +32,14 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 
 ## Results
 
-Every figure names its bench, its corner and the commit of the run (6c54939: a whole `make test` on a
-clean clone, on 6 cores and again on 2), and whether it comes from the
+Every figure names its bench, its corner and the commit of the run, and whether it comes from the
 schematic, an extracted layout or the model. The staircase and the accumulator are drawn. Their own
 rows are judged on Magic's extraction of each block, and every whole-circuit bench simulates both
 blocks from their extracted layout with the fingers merged (scripts/merge_fingers.py), around the
 schematics of the other blocks and wire-load estimates of the top-level routes ("extracted blocks"
-below). The rows that are not met or not run yet are listed in signoff/pending.
+below). The rows that are not met or not run yet are listed in signoff/pending. The rows of 6c54939
+come from a whole `make test` on a clean clone, run on 6 cores and on 2, which printed the same
+values.
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|

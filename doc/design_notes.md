@@ -366,13 +366,15 @@ schematic simulations at the typical corner unless a note says otherwise.
   - The residual row held, but read 3.9 to 10.7, 2.3 to 7.9 and 7.3 to 12.1 nA at tt, slow and fast.
   - The nine-conversion angle run ended before its last conversion: with the wake cycle a conversion
     takes 325 us from start to start, and the deck's stop time allowed 320.
-  - Two staircase runs (tt sample 5, fast sample 2) read only five of their six steps: the
-    sequencer counts clkd from time zero, and with the new power-up one clkd edge less came before
-    the clock started, so the sixth step fell after the 87 us stop.
+  - Two staircase runs (tt sample 5, fast sample 2) read only five of their six steps. The
+    sequencer counts clkd from time zero, so a clkd edge more or fewer in the power-up shifts every
+    step by a cycle; in tt sample 5 the meter rose at 40 to 80 us and the sixth step fell after the
+    87 us stop.
   The held clock is therefore not kept, and the macro returns to the clock generator and FSM of
   9544fdf. Taking it up again needs the comparator's decision error under real edges found and
-  removed first (the held clock changes which decisions land near a threshold), the angle deck's
-  stop at 350 + 325 us a conversion, and a staircase sequencer that counts from the clock's start.
+  removed first, since an error of that size becomes a code step wherever a decision lands near
+  its threshold, the angle deck's stop at 350 + 325 us a conversion, and a staircase sequencer that
+  counts from the clock's start.
 
 ## Benches
 
