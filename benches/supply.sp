@@ -13,12 +13,21 @@
 .include ../cells/bias.spice
 .include ../cells/ratrim.spice
 .param vdd=3.3 vdig=1.2
-.param theta_deg=0 conversions=0 amp=0 ofs1=0.6u ofs2=-0.6u ripple_amp=0.1
+.param theta_deg=0 conversions=0 amp=0 ofs1=0.6u ofs2=-0.6u
+* Steps of ripple_size upward from vdd, or with ripple_inward set toward the middle of the supply
+* range (down from 3.3 and 3.6 V, up from 3.0 V), so that VDDA stays inside it.
+.param ripple_size=0.1 ripple_inward=0 edge_lead_ns=18
+.param ripple_amp={ternary_fcn(ripple_inward > 0.5 && vdd > 3.15, -ripple_size, ripple_size)}
+* Each rising edge of the square wave ends edge_lead_ns, from 0 to 1000, before a falling clk edge.
+.param square_delay={(1000 - edge_lead_ns)*1e-9}
 .include macro.inc
 Vtheta theta 0 {theta_deg}
 .include square.inc
 .csparam square_from={square_from}
 .csparam square_to={square_to}
+.csparam edge_lead_ns={edge_lead_ns}
+.csparam ripple_inward={ripple_inward}
+.csparam ripple_amp={ripple_amp}
 .model ratrim_bench d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ratrim_bench_supply.vvp"]
 
 * SAVED VECTORS
@@ -68,6 +77,7 @@ if t_ripple ge square_from
   end
 end
 if inside
+  print edge_lead_ns ripple_inward ripple_amp
   print offset_shift_na
 else
   echo "supply: the stepped channel lies outside the square wave's window"

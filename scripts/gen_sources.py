@@ -9,9 +9,11 @@ POWERUP_END_US = 10.0
 POWERUP_STEP_US = 0.05
 SQUARE_PERIOD_US = 1.0
 # The supply bench steps VDDA during channel 1 of its second trim, from 692.5 to 797.5 us. Edges
-# outside that window would only cost time points, so the wave runs from 685.48 to 805.48 us.
-SQUARE_FROM_US = 685.48
-SQUARE_TO_US = 805.48
+# outside that window would only cost time points, so the wave as written runs from 684.498 to
+# 804.498 us, with each rising edge ending on a falling clk edge of the source, or a whole
+# square period before one. The deck delays it by square_delay.
+SQUARE_FROM_US = 684.498
+SQUARE_TO_US = 804.498
 
 
 def pwl(name, nodes, points):
@@ -74,10 +76,13 @@ def main():
     )
     square_text = (
         header
-        + "\n* SQUARE WAVE ON VDDA, WITH AN EDGE 20 NS BEFORE EACH FALLING CLK EDGE, WHICH ENDS P1\n"
-        + f".param square_from={SQUARE_FROM_US}e-6 square_to={SQUARE_TO_US}e-6\n"
+        + "\n* SQUARE WAVE ON VDDA\n"
+        + "* Delayed by square_delay, which the deck sets, each rising edge ends 1 us less square_delay\n"
+        + "* before a falling clk edge of the source, which ends p1.\n"
+        + f".param square_from={{{SQUARE_FROM_US}e-6 + square_delay}}"
+        + f" square_to={{{SQUARE_TO_US}e-6 + square_delay}}\n"
         + pwl("Vsquare", "square 0", square())
-        + "\n"
+        + " td={square_delay}\n"
     )
     (args.output_dir / "clock.inc").write_text(clock_text)
     (args.output_dir / "square.inc").write_text(square_text)
