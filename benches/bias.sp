@@ -14,7 +14,7 @@ XB iref vbp vbpc vbnc ist vddq vdda 0 bias
 
 * COPIER REPLICA IN SAMPLE
 XJ nj vbp vdda vdda sg13_hv_pmos w=12u l=4u ng=12
-XJC io vbpc nj vdda sg13_hv_pmos w=12u l=1u ng=12
+XJC io vbpc nj vdda sg13_hv_pmos w=2u l=1u ng=2
 XNC io vbnc md 0 sg13_hv_nmos w=4u l=1u ng=4
 XNM md io 0 0 sg13_hv_nmos w=0.5u l=5u
 

@@ -38,6 +38,6 @@ XMS11 park2 axb dl vss sg13_hv_nmos w=1u l=0.45u
 XML dld dl vss vss sg13_hv_nmos w=0.5u l=5u
 XMLC dl vbnc dld vss sg13_hv_nmos w=4u l=1u
 XMLP dlp vbp vdda vdda sg13_hv_pmos w=12u l=4u ng=12
-XMLPC dl vbpc dlp vdda sg13_hv_pmos w=12u l=1u ng=12
+XMLPC dl vbpc dlp vdda sg13_hv_pmos w=2u l=1u ng=2
 
 .ends accumulator

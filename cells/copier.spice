@@ -8,7 +8,7 @@ XCS g vss cap_cmim w=36.5u l=36.5u $ 2 pF holds kT/C noise near 0.35 nA rms
 
 * SOURCE J
 XMP s vbp vdda vdda sg13_hv_pmos w={wsrc} l={lsrc} ng={fsrc}
-XMPC io vbpc s vdda sg13_hv_pmos w={wsrc} l=1u ng={fsrc}
+XMPC io vbpc s vdda sg13_hv_pmos w=2u l=1u ng=2 $ narrow: its overlap and drain junction couple the I/O node to VDDA
 
 * GATE SWITCH
 XMS io sw g vss sg13_hv_nmos w=0.6u l=0.45u ng=1

@@ -28,7 +28,7 @@ XMS7 g gsbb sgpark vss sg13_hv_nmos w=1u l=0.45u
 XML pd park vss vss sg13_hv_nmos w=0.5u l=5u
 XMLC park vbnc pd vss sg13_hv_nmos w=4u l=1u
 XMLP pp vbp vdda vdda sg13_hv_pmos w=12u l=4u ng=12
-XMLPC park vbpc pp vdda sg13_hv_pmos w=12u l=1u ng=12
+XMLPC park vbpc pp vdda sg13_hv_pmos w=2u l=1u ng=2
 
 * PARK LOAD Q
 XMQ sgpark sgpark vss vss sg13_hv_nmos w=0.5u l=5u $ memory geometry at J, within 7 mV of the trip point without cascodes

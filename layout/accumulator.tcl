@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 # and B match.
 set multi_finger {guard 0 conn_gates 1 viagate 0}
 device source sg13_hv_pmos [concat {w 1 l 4 nf 12} $multi_finger]
-device cascode sg13_hv_pmos [concat {w 1 l 1 nf 12} $multi_finger]
+device cascode sg13_hv_pmos [concat {w 1 l 1 nf 2} $multi_finger]
 device nmos_cascode sg13_hv_nmos {w 4 l 1 guard 0}
 device memory sg13_hv_nmos {w 0.5 l 5 guard 0}
 device switch sg13_hv_nmos {w 1 l 0.45 guard 0}
@@ -59,13 +59,16 @@ supplies $width $y_rail $y_vbp $y_vbpc $y_vbnc $y_vss $y_floor
 # One copier column, returning its riser places
 proc copier_column {name x0} {
     global strap y_vbp y_rail y_cascode y_vbpc y_nmos_cascode y_vbnc y_memory y_vss y
+    # The cascode stands on the I/O riser with the I/O node on its middle pad, so that the node
+    # keeps little metal inside the n-well and beside the bias lines.
+    set x_io [expr {$x0 + ($name eq "dl" ? 18.0 : 10.0)}]
     place source_$name source [expr {$x0 + 29.0}] [expr {$y_vbp + 3.0}]
-    place cascode_$name cascode [expr {$x0 + 12.0}] $y_cascode
+    place cascode_$name cascode $x_io $y_cascode
     set x_memory [expr {$x0 + ($name eq "dl" ? 19.38 : 24.0)}]
     place nmos_cascode_$name nmos_cascode [expr {$x_memory - 3.38}] $y_nmos_cascode
     place memory_$name memory $x_memory $y_memory
     fingers source_$name 12 1 1
-    fingers cascode_$name 12 1 1
+    fingers cascode_$name 2 1 0
 
     # J source and drain
     foreach dx {9.0 29.0 49.0} {
@@ -74,7 +77,7 @@ proc copier_column {name x0} {
         vertical m3 $x $strap(source_$name,up) $y_rail
         via 3 $x $y_rail
     }
-    set x [expr {$x0 + 6.0}]
+    set x [expr {$x_io + 1.0}]
     via 2 $x $strap(source_$name,down)
     vertical m3 $x $strap(source_$name,down) $strap(cascode_$name,up)
     via 2 $x $strap(cascode_$name,up)
@@ -90,6 +93,7 @@ proc copier_column {name x0} {
     drop [expr {$x_gate - 0.2}] [expr {2 * $y_drain - $y_gate}] $y_vbnc
 
     # Cascode chain
+    horizontal m2 $strap(cascode_$name,down) $x_io $x_drain
     via 2 $x_drain $strap(cascode_$name,down)
     vertical m3 $x_drain $strap(cascode_$name,down) [expr {$y_drain + 1.6}]
     via 2 $x_drain [expr {$y_drain + 1.6}] 0.2 0.3
@@ -111,7 +115,6 @@ proc copier_column {name x0} {
     }
 
     # I/O riser
-    set x_io [expr {$x0 + ($name eq "dl" ? 18.0 : 10.0)}]
     set y_below [expr {$y_vbpc - 2.5}]
     via 2 $x_io $strap(cascode_$name,down)
     vertical m3 $x_io $strap(cascode_$name,down) $y_below

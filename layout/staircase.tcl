@@ -6,12 +6,9 @@ source [file join [file dirname [info script]] common.tcl]
 set multi_finger {guard 0 conn_gates 1 viagate 0}
 device source_array sg13_hv_pmos {w 1.6 l 8 m 27 guard 0}
 device memory_unit sg13_hv_nmos {w 0.15 l 22.5 guard 0 polycov 90 viagate 90}
-device cascode_c2 sg13_hv_pmos [concat {w 1.6 l 1 nf 13} $multi_finger]
-device cascode_c3 sg13_hv_pmos [concat {w 1.6 l 1 nf 12} $multi_finger]
+device cascode sg13_hv_pmos [concat {w 1 l 1 nf 2} $multi_finger]
 device source_c1 sg13_hv_pmos [concat {w 1 l 4 nf 8} $multi_finger]
-device cascode_c1 sg13_hv_pmos [concat {w 1 l 1 nf 8} $multi_finger]
 device source_load sg13_hv_pmos [concat {w 1 l 4 nf 12} $multi_finger]
-device cascode_load sg13_hv_pmos [concat {w 1 l 1 nf 12} $multi_finger]
 device nmos_cascode sg13_hv_nmos {w 4 l 1 guard 0}
 device memory_c1 sg13_hv_nmos {w 0.5 l 7.5 guard 0}
 device memory_load sg13_hv_nmos {w 0.5 l 5 guard 0}
@@ -201,19 +198,27 @@ for {set k 1} {$k < 26} {incr k} {
 }
 load staircase
 
-# CASCODES OF C2 AND C3
-place cascode_c2 cascode_c2 [expr {$x_middle - 11.0}] $y_cascode
-place cascode_c3 cascode_c3 [expr {$x_middle + 11.0}] $y_cascode
-fingers cascode_c2 13 1.6 1
-fingers cascode_c3 12 1.6 1
+# CASCODES
+# Each cascode stands on the riser of its I/O node, with the node on its middle pad, so that the
+# node keeps little metal inside the n-well and beside the bias lines.
+set x_node(c1) 50.0
+set x_node(dl) 14.0
+set x_node(c2) [expr {$x_middle - 8.1}]
+set x_node(w) [expr {$x_middle + 13.5}]
+foreach {device net} {cascode_c1 c1 cascode_load dl cascode_c2 c2 cascode_c3 w} {
+    place $device cascode $x_node($net) $y_cascode
+    fingers $device 2 1 0
+}
+
+# NMOS CASCODES OF C2 AND C3
 place nmos_cascode_c2 nmos_cascode [expr {$x_middle - 9.0}] $y_nmos_cascode
 place nmos_cascode_c3 nmos_cascode [expr {$x_middle + 5.0}] $y_nmos_cascode
 
 # s2 crosses the s3 trunk in M4
-set x_s3 [expr {$x_middle + 12.0}]
+set x_s3 [expr {$x_node(w) + 1.0}]
 via 2 $x_s3 $strap(cascode_c3,up)
 vertical m3 $x_s3 $strap(cascode_c3,up) $y_s3
-set x_s2 [expr {$x_middle - 13.0}]
+set x_s2 [expr {$x_node(c2) + 1.0}]
 stack $x_s2 $strap(cascode_c2,up) 2 4
 vertical m4 $x_s2 $strap(cascode_c2,up) $y_s2
 via 3 $x_s2 $y_s2
@@ -233,12 +238,8 @@ via 3 $x_source $y_d2
 # C1 AND DL1
 place source_load source_load 29.0 [expr {$y_vbp + 3.0}]
 place source_c1 source_c1 37.0 [expr {$y_vbp - 3.0}]
-place cascode_c1 cascode_c1 47.0 $y_cascode
-place cascode_load cascode_load 10.0 $y_cascode
 fingers source_load 12 1 1
 fingers source_c1 8 1 1
-fingers cascode_c1 8 1 1
-fingers cascode_load 12 1 1
 place nmos_cascode_c1 nmos_cascode 44.0 $y_nmos_cascode
 place nmos_cascode_load nmos_cascode 10.0 $y_nmos_cascode
 place memory_c1 memory_c1 25.0 [expr {$y_memory + 6.9}]
@@ -255,7 +256,8 @@ foreach x {25.0 50.0} {
     vertical m3 $x $strap(source_c1,up) [expr {$y_vbp - 0.9}]
     via 3 $x [expr {$y_vbp - 0.9}]
 }
-foreach {x from to} {12.0 source_load cascode_load 45.0 source_c1 cascode_c1} {
+foreach {x from to} [list [expr {$x_node(dl) + 1.0}] source_load cascode_load \
+        [expr {$x_node(c1) + 1.0}] source_c1 cascode_c1] {
     via 2 $x $strap($from,down)
     vertical m3 $x $strap($from,down) $strap($to,up)
     via 2 $x $strap($to,up)
@@ -274,6 +276,8 @@ foreach {pmos nmos} {
     cascode_c2 nmos_cascode_c2 cascode_c3 nmos_cascode_c3
 } {
     lassign [pin $nmos D] x_drain y_drain
+    lassign [pin $pmos S1] x_pad
+    horizontal m2 $strap($pmos,down) $x_pad $x_drain
     via 2 $x_drain $strap($pmos,down)
     vertical m3 $x_drain $strap($pmos,down) [expr {$y_drain + 1.6}]
     via 2 $x_drain [expr {$y_drain + 1.6}] 0.2 0.3
@@ -313,8 +317,8 @@ foreach device {memory_c1 memory_load} {
 # RISERS
 # M5 from the I/O nodes down to the tracks and capacitors
 set y_below [expr {$y_vbpc - 2.5}]
-foreach {net x device} [list c1 50.0 cascode_c1 dl 14.0 cascode_load \
-        c2 [expr {$x_middle - 8.1}] cascode_c2 w [expr {$x_middle + 13.5}] cascode_c3] {
+foreach {net device} {c1 cascode_c1 dl cascode_load c2 cascode_c2 w cascode_c3} {
+    set x $x_node($net)
     via 2 $x $strap($device,down)
     vertical m3 $x $strap($device,down) $y_below
     stack $x $y_below 3 5

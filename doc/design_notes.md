@@ -211,6 +211,46 @@ schematic simulations at the typical corner unless a note says otherwise.
   and the transfer offset is 1.0 to 2.1 nA (radix bench at the three corners, 1940905). g2 and g3
   still see 0.07 to 0.34 fF from c2, w and the drains.
 
+## Supply steps
+
+- The supply bench stepped VDDA upward with edges ending 18 ns before each falling clk edge, and
+  supply_step read 0.003, 3.96 and 0.006 nA at tt, slow and fast. With the edges ending 2 ns before
+  the falling clk edge, which ends p1, and the steps going toward the middle of the supply range,
+  the stepped trim moved channel 1 by one code at each corner at +0.6 and -0.6 uA (4.15, 3.96 and
+  3.38 nA), and at +0.5 and -0.3 uA by one code at tt (2.70 nA) and by two at slow and fast (7.06
+  and 6.88 nA). Those runs (supply deck of ecd7424 on the circuit of 63f5106, extracted blocks)
+  are the project row supply_step_late_edge now.
+- The shortest bench that shows the fault is the radix deck with the same square wave on VDDA
+  (hand runs outside the project, extracted blocks, no mismatch, steps down at tt and fast and up
+  at slow). The weights read by copier A moved by up to 1.37 nA at tt, and every accepted
+  transfer into B added about 1.1 nA, so the eighth reading of the second pass was off by 6.7 nA
+  at tt, 6.9 nA at slow and 7.5 nA at fast. A trim that accepts several weights carries that error
+  into its last decisions.
+- The charge comes in at the I/O nodes. With every I/O node held at 1.35 V and every gate held, a
+  100 mV step on VDDA put 0.48 to 0.81 fC into each of c1, c2, w, a and b within 20 ns, 5 to 8 fF
+  of coupling to nodes that move with VDDA. At a, the 12 um PMOS cascode gave about 2.1 fF of
+  gate overlap to vbpc and 1.8 fF of drain junction to its n-well, and the extracted wiring 1.9 fF
+  to VDDA, 1.8 fF to vbpc and 1.1 fF to the J drain. A step just before the gate switch opens
+  leaves that charge on the 2 pF gate, about 0.5 mV or 3 to 4 nA, because the sampling loop needs
+  hundreds of ns to remove it.
+- The bias lines are not the path. vbp and vbpc made to follow VDDA exactly, a cascoded mirror
+  under the vbp diode, and VDDQ fed from a clean supply each moved the transfer error by 0.1 nA or
+  less in the radix deck.
+- We first tried to cancel the charge with a capacitor from each J drain to VSS as large as the
+  coupling of its I/O node (4.8 to 8.1 fF), since lowering the J drain with VDDA pulls that charge
+  through the cascode into the I/O node. The held nodes then took 0.01 fC, but the cancelling
+  charge arrives 1 to 2 ns after the coupled one, and a gate switch that opens within a few ns of
+  the step still stored 0.47 nA a transfer at tt. It was not kept.
+- The cascodes are 2 um wide now (two 1 um fingers, the I/O node on the middle pad), where they had
+  the width of their J source, and each stands on its I/O riser, so that the node keeps little
+  metal in the n-well and beside the bias lines. The held I/O nodes take 0.16 to 0.22 fC. In the
+  radix deck with the steps, the eighth reading of the second pass is now off by 1.7, 2.7 and
+  1.1 nA at tt, slow and fast, of which 0.5, 0.9 and 0.3 nA are common to every reading and shift
+  all decisions of a trim alike. In the whole circuit (supply deck, extracted blocks) the stepped
+  trims of supply_step_late_edge land on the clean codes at every corner. A 2 fF capacitor at each
+  J drain, added by hand to an extracted netlist with narrow cascodes, moved channel 1 by one code
+  at tt and fast, so there is none.
+
 ## Simulation
 
 - The operating point of the whole circuit does not converge (gmin and source stepping fail, and the
