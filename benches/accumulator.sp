@@ -65,8 +65,9 @@ Rmeter meter_o en_meter 2k
 .tran 100n 119.5u 0 50n uic
 .control
 set num_threads=1
-* ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
-set xtrtol=7
+* ngspice would drop trtol to 1 for the XSPICE devices. At 7 the run of slow mismatch sample 3
+* stopped with 'Timestep too small' as p1 rose and the sequencer's lines changed, so it is 5.
+set xtrtol=5
 run
 
 * READINGS OF A, ONE IN THE MIDDLE OF EACH METERED P2

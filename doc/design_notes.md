@@ -250,6 +250,10 @@ schematic simulations at the typical corner unless a note says otherwise.
   trims of supply_step_late_edge land on the clean codes at every corner. A 2 fF capacitor at each
   J drain, added by hand to an extracted netlist with narrow cascodes, moved channel 1 by one code
   at tt and fast, so there is none.
+- With the narrow cascodes the accumulator's own bench (Magic's extraction, cshunt of 1 fF) stopped
+  with 'Timestep too small' in slow mismatch sample 3 at 15.009 us, as p1 rose and clkd changed the
+  sequencer's lines. At xtrtol 5 and 3 it ran through, and all fifteen runs at 5 read 0.5201 to
+  0.5205 (signoff sim, 0a1268f with the deck at 5). The deck runs at 5.
 
 ## Simulation
 
