@@ -228,3 +228,8 @@ covering run does not exist yet or its row is not met, the item is listed in sig
        moved supply_step at slow to 7.39 nA.
      - clean-clone CI of 6c54939 under taskset -c 0,1: 1 h 29 min and 176 CPU minutes (README,
        Simulation cost)
+   * - D1
+     - Supply steps ending 2 ns before p1 ends moved the trim two codes (7.06 nA at slow).
+     - blocks supply_step
+     - 2 um PMOS cascodes, the I/O node on the middle pad.
+     - supply_step_late_edge at every corner
