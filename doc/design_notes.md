@@ -254,6 +254,10 @@ schematic simulations at the typical corner unless a note says otherwise.
   with 'Timestep too small' in slow mismatch sample 3 at 15.009 us, as p1 rose and clkd changed the
   sequencer's lines. At xtrtol 5 and 3 it ran through, and all fifteen runs at 5 read 0.5201 to
   0.5205 (signoff sim, 0a1268f with the deck at 5). The deck runs at 5.
+- At crossing B (ff, -40 C, 3.0 V) the comparator bench's read of S parked at 1.8 uA of pin
+  current moved from -1.92 to -2.11 nA with the narrow cascodes in S and G, over the comparator's
+  2 nA share, and the stability bench's operating point, which had not converged there, now
+  converges at 87.0 degrees (make crossings, 018e95e, schematic). The parked read is listed.
 
 ## Simulation
 
