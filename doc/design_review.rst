@@ -233,3 +233,9 @@ covering run does not exist yet or its row is not met, the item is listed in sig
      - blocks supply_step
      - 2 um PMOS cascodes, the I/O node on the middle pad.
      - supply_step_late_edge at every corner
+   * - D2
+     - The supply row read "during channel 1", though only its trim is stepped; drift was listed as
+       unbuilt, though a 27 C trim leaves over 15 nA at both ends.
+     - misleads a user
+     - Both state their conditions.
+     - README, signoff/pending

@@ -25,6 +25,8 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 - Switched-current copiers with a 2 pF cap_cmim storage gate and gm of about 8 uS, cascoded on both sides.
 - Staircase generator of three copiers, with C2 and C3 of 13 and 12 unit fingers (a = 0.52).
 - Offset trim of each channel to 8 bits plus sign, shifted out on trim_sdo and replayed from fuses.
+  The trim does not track temperature: the residual after a 27 C trim is over 15 nA at -40 C and at
+  125 C (a whole-circuit run outside the project's benches, tt process, 3.3 V, mismatch seed 1).
 - Ratiometric five-step conversion inside the octant and a 32-entry table to the four LSBs.
 - Comparator with a replica trip point, an auto-zeroed integrating stage and a latch that regenerates
   each decision before the FSM takes it in a single flop.
@@ -56,7 +58,7 @@ values.
 | effective radix through the accumulator (0.52 over b), five mismatch samples | 0.505 to 0.545 | 0.5202 (tt), 0.5200 to 0.5201 (slow), 0.5204 to 0.5205 (fast) | accumulator, fcdf8fc | extracted |
 | residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 4.6 to 7.3 nA (tt), 2.5 to 3.7 nA (slow), 6.4 to 10.5 nA (fast) | residual, 6c54939 | extracted blocks |
 | sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.27 to 1.36 V (channel 2) | residual, all corners, 4b1e0b2 | extracted blocks |
-| residual offset shift under 100 mV steps on VDDA during channel 1 | at most 6 nA | 0.0027 nA (tt), 3.96 nA (slow), 0.0065 nA (fast) | supply, 6c54939 | extracted blocks |
+| residual offset shift under 100 mV steps on VDDA during the trim of channel 1 (c) | at most 6 nA | 0.0027 nA (tt), 3.96 nA (slow), 0.0065 nA (fast) | supply, 6c54939 | extracted blocks |
 | worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.0 deg (slow), 88.7 deg (fast) | stability, 6c54939 | schematic |
 | comparator offset with A's I/O capacitance on x | 2 nA budget | -0.15 nA (tt), 0.20 nA (slow), -0.23 nA (fast) | comparator, d8603bc | schematic |
 | comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.49 nA (tt), 0.58 nA (slow), 0.82 nA (fast) | comparator, d8603bc | schematic |
@@ -67,6 +69,9 @@ values.
 (a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.
 (b) The trim starts from discharged gates, and the read follows a full-scale conversion and a
 zero-field one.
+(c) Upward steps at 1 MHz with 2 ns edges over channel 1 of the trim, each rising edge ending 18 ns
+before a falling clk edge, where p1 ends; the fused codes are then replayed in a conversion without
+steps. Steps during a conversion, rather than during the trim, are not covered by this row.
 
 The slow and fast runs use the slow and fast corners of the locked limits (ss, 3.0 V, -40 C, and ff,
 3.6 V, 125 C). The block benches also ran at three crossings of the ranges (doc/crossings.md), and the
