@@ -1,3 +1,5 @@
+"""Writes the picture of a drawn block's GDS, as in doc/staircase_layout.png and
+doc/accumulator_layout.png: python3 layout/snapshot.py build/layout/BLOCK.gds doc/BLOCK_layout.png"""
 import sys
 
 import klayout.lay as lay

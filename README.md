@@ -23,6 +23,8 @@ so the copier errors appear in both runs and cancel in the residual offset. It r
 ## Key features
 
 - Switched-current copiers with a 2 pF cap_cmim storage gate and gm of about 8 uS, cascoded on both sides.
+  Their PMOS cascodes are 2 um wide with the I/O node on the middle pad, so that a supply step just
+  before a gate switch opens couples little charge into the held gate.
 - Staircase generator of three copiers, with C2 and C3 of 13 and 12 unit fingers (a = 0.52).
 - Offset trim of each channel to 8 bits plus sign, shifted out on trim_sdo and replayed from fuses.
   The trim does not track temperature: the residual after a 27 C trim is over 15 nA at -40 C and at
@@ -39,32 +41,32 @@ schematic, an extracted layout or the model. The staircase and the accumulator a
 rows are judged on Magic's extraction of each block, and every whole-circuit bench simulates both
 blocks from their extracted layout with the fingers merged (scripts/merge_fingers.py), around the
 schematics of the other blocks and wire-load estimates of the top-level routes ("extracted blocks"
-below). The rows that are not met or not run yet are listed in signoff/pending. The rows of 6c54939
-come from a whole `make test` on a clean clone, run on 6 cores and on 2, which printed the same
-values.
+below). The rows that are not met or not run yet are listed in signoff/pending. The rows of 59dcbe7
+come from the clean-clone CI run of that commit (Simulation cost).
 
 | figure | limit | value | bench, corner, commit | source |
 |---|---|---|---|---|
-| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees, one trim, nine conversions in turn | at most 1 LSB | 0 LSB at each, except 1 LSB at 62 and 289 degrees (codes 21 and 103 for 22 and 102) | angle, tt, 6c54939 | extracted blocks |
-| angle code error at 3 and 133 degrees, one trim, two conversions in turn | at most 1 LSB | 0 LSB at both, codes 1 and 47, at tt, slow and fast | angle, tt, slow and fast, 6c54939 | extracted blocks |
-| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways | angle_review, tt, 6c54939 | extracted blocks |
-| active supply current during the conversions, both supplies (a) | at most 80 uA | 51.9 uA over the nine typical conversions | angle, tt, 6c54939 | extracted blocks |
-| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000011 and 1_11101010 (tt), 0_11000011 and 1_11101001 (fast) | angle, 4b1e0b2 | extracted blocks |
-| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5215 (tt), 0.5192 to 0.5212 (slow), 0.5198 to 0.5217 (fast) | radix, 6c54939 | extracted blocks |
-| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 0.9999 to 1.0001 (tt), 1.0002 to 1.0004 (slow), 0.9996 to 1.0000 (fast) | radix, 6c54939 | extracted blocks |
-| transfer offset of the accumulator, five mismatch samples | | 0.93 to 1.37 nA (tt), 0.83 to 1.19 nA (slow), 1.87 to 2.43 nA (fast) | radix, fcdf8fc | extracted blocks |
-| first weight and trim range of eight weights, five mismatch samples | range at least 0.645 uA | 0.329 to 0.349 uA and 0.681 to 0.725 uA (tt), 0.330 to 0.351 and 0.683 to 0.729 uA (slow), 0.328 to 0.345 and 0.679 to 0.717 uA (fast) | radix, fcdf8fc | extracted blocks |
-| ratio of successive weights of the staircase, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5204 (tt), 0.5194 to 0.5206 (slow), 0.5198 to 0.5209 (fast) | staircase, fcdf8fc | extracted |
-| effective radix through the accumulator (0.52 over b), five mismatch samples | 0.505 to 0.545 | 0.5202 (tt), 0.5200 to 0.5201 (slow), 0.5204 to 0.5205 (fast) | accumulator, fcdf8fc | extracted |
-| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 4.6 to 7.3 nA (tt), 2.5 to 3.7 nA (slow), 6.4 to 10.5 nA (fast) | residual, 6c54939 | extracted blocks |
-| sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.27 to 1.36 V (channel 2) | residual, all corners, 4b1e0b2 | extracted blocks |
-| residual offset shift under 100 mV steps on VDDA during the trim of channel 1 (c) | at most 6 nA | 0.0027 nA (tt), 3.96 nA (slow), 0.0065 nA (fast) | supply, 6c54939 | extracted blocks |
-| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.0 deg (slow), 88.7 deg (fast) | stability, 6c54939 | schematic |
-| comparator offset with A's I/O capacitance on x | 2 nA budget | -0.15 nA (tt), 0.20 nA (slow), -0.23 nA (fast) | comparator, d8603bc | schematic |
-| comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.49 nA (tt), 0.58 nA (slow), 0.82 nA (fast) | comparator, d8603bc | schematic |
-| input band of a small read after -0.7 or +0.7 uA in which cmp is not settled 1 ns before clkd | at most 0.01 nA | below the bench's 0.002 nA bracket at tt, slow and fast; cmp settled 3.06, 4.02 and 2.28 ns before clkd at the band's edges | comparator_decision, 4b1e0b2 | schematic |
+| angle code error at 1.5, 44, 62, 100, 152, 196.5, 241, 289 and 337 degrees, one trim, nine conversions in turn | at most 1 LSB | 0 LSB at each, except 1 LSB at 62 and 289 degrees (codes 21 and 103 for 22 and 102) | angle, tt, 59dcbe7 | extracted blocks |
+| angle code error at 3 and 133 degrees, one trim, two conversions in turn | at most 1 LSB | 0 LSB at both, codes 1 and 47, at tt, slow and fast | angle, tt, slow and fast, 59dcbe7 | extracted blocks |
+| angle code error at 44 degrees with offsets of 0.05 and 0.405 uA, both ways round | at most 1 LSB | 0 LSB both ways | angle_review, tt, 59dcbe7 | extracted blocks |
+| active supply current during the conversions, both supplies (a) | at most 80 uA | 51.9 uA over the nine typical conversions | angle, tt, 59dcbe7 | extracted blocks |
+| fused trim codes for offsets of +0.60 and -0.60 uA | | 0_11000011 and 1_11101010 (tt), 0_11000010 and 1_11101110 (slow), 0_11000011 and 1_11101001 (fast) | angle, 59dcbe7 | extracted blocks |
+| effective radix of staircase and accumulator, five mismatch samples | 0.505 to 0.545 | 0.5196 to 0.5216 (tt), 0.5193 to 0.5213 (slow), 0.5198 to 0.5217 (fast) | radix, 59dcbe7 | extracted blocks |
+| accumulator transfer gain b, offset fitted apart, five mismatch samples | within 0.3% of 1 | 1.0000 to 1.0001 (tt), 1.0002 to 1.0004 (slow), 0.9997 to 1.0000 (fast) | radix, 59dcbe7 | extracted blocks |
+| transfer offset of the accumulator, five mismatch samples | | 0.84 to 1.05 nA (tt), 0.76 to 0.89 nA (slow), 1.76 to 2.09 nA (fast) | radix, 59dcbe7 | extracted blocks |
+| first weight and trim range of eight weights, five mismatch samples | range at least 0.645 uA | 0.325 to 0.350 uA and 0.672 to 0.728 uA (tt), 0.324 to 0.353 and 0.672 to 0.732 uA (slow), 0.324 to 0.346 and 0.672 to 0.719 uA (fast) | radix, 59dcbe7 | extracted blocks |
+| ratio of successive weights of the staircase, five mismatch samples | 0.505 to 0.545 | 0.5194 to 0.5216 (tt), 0.5191 to 0.5206 (slow), 0.5197 to 0.5232 (fast) | staircase, 59dcbe7 | extracted |
+| effective radix through the accumulator (0.52 over b), five mismatch samples | 0.505 to 0.545 | 0.5202 (tt), 0.5201 (slow), 0.5204 to 0.5205 (fast) | accumulator, 59dcbe7 | extracted |
+| residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 4.4 to 8.4 nA (tt), 2.6 to 3.4 nA (slow), 9.1 to 10.7 nA (fast) | residual, 59dcbe7 | extracted blocks |
+| sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.27 to 1.35 V (channel 2) | residual, all corners, 59dcbe7 | extracted blocks |
+| residual offset shift under 100 mV steps on VDDA during the trim of channel 1 (c) | at most 6 nA | 0.0008 nA (tt), 3.95 nA (slow), 0.011 nA (fast) | supply, 59dcbe7 | extracted blocks |
+| the same with the steps toward the middle of the supply range, each edge ending 2 ns before a falling clk edge, offsets +0.5 and -0.3 uA (project row supply_step_late_edge) | at most 6 nA | 0.0076 nA (tt), 0.0022 nA (slow), 0.0077 nA (fast) | supply, 59dcbe7 | extracted blocks |
+| worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.0 deg (slow), 88.7 deg (fast) | stability, 59dcbe7 | schematic |
+| comparator offset with A's I/O capacitance on x | 2 nA budget | -0.09 nA (tt), 0.21 nA (slow), -0.19 nA (fast) | comparator, 59dcbe7 | schematic |
+| comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.69 nA (tt), 0.61 nA (slow), 1.05 nA (fast) | comparator, 59dcbe7 | schematic |
+| input band of a small read after -0.7 or +0.7 uA in which cmp is not settled 1 ns before clkd | at most 0.01 nA | below the bench's 0.002 nA bracket at tt, slow and fast; cmp settled 2.65, 2.97 and 2.08 ns before clkd at the band's edges | comparator_decision, 59dcbe7 | schematic |
 | non-overlap gap, clkd before p1 | | 8.8, 8.8 and 9.8 ns; 7.8, 6.7 and 9.2 ns (tt, slow, fast) | clockgen, 641364d | schematic |
-| area | | staircase 21,709 um2, accumulator 18,273 um2 | staircase and accumulator configurations, fcdf8fc | layout |
+| area | | staircase 21,709 um2, accumulator 18,273 um2 | staircase and accumulator configurations, 59dcbe7 | layout |
 
 (a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.
 (b) The trim starts from discharged gates, and the read follows a full-scale conversion and a
@@ -76,7 +78,7 @@ steps. Steps during a conversion, rather than during the trim, are not covered b
 The slow and fast runs use the slow and fast corners of the locked limits (ss, 3.0 V, -40 C, and ff,
 3.6 V, 125 C). The block benches also ran at three crossings of the ranges (doc/crossings.md), and the
 budget of the FSM lines is in doc/timing.md. The layouts of the two drawn blocks are in
-doc/staircase_layout.png and doc/accumulator_layout.png.
+doc/staircase_layout.png and doc/accumulator_layout.png, written from their GDS by layout/snapshot.py.
 
 ## Simulation cost
 
@@ -89,26 +91,30 @@ cycles) and each corner run two (194 cycles). `make test` ends by printing the t
 own run, made by scripts/cost_table.py from the run logs that signoff leaves in build/signoff. The
 seconds are ngspice's elapsed time of each run.
 
-The table is from the clean-clone CI run of 6c54939 with an empty HOME under `taskset -c 0,1`, as a
-2-core machine runs it: 1 h 29 min of wall time and 176 CPU minutes (user time), exit 0, with SIGNOFF
-OPEN for the whole circuit and SIGNOFF PASS for both drawn blocks. The same commit on 6 cores of the
-same machine (taskset -c 2-7, at the same time) took 32.6 minutes of wall time and 170 CPU minutes.
-On 8 cores the CI of fcdf8fc took 43.6 minutes and 281 CPU minutes, with KLU. An analog clock held
-while the FSM idles was tried and is not in the macro (design notes, Simulation).
+The table is from the clean-clone CI run of 59dcbe7 with an empty HOME on all 8 cores of a machine
+whose runs take 2.1 to 2.2 times as long as those of the machine of earlier tables (a residual run
+at tt: 890 to 929 s here, 400 to 442 s there, with the same device count): 1 h 11 min of wall time
+and 448 CPU minutes (user time), exit 0, with SIGNOFF OPEN for the whole circuit and SIGNOFF PASS
+for both drawn blocks. It was not run on 2 cores here, where it would take about 3.7 hours. On the
+earlier machine the 2-core CI of 6c54939 took 1 h 29 min and 176 CPU minutes. The 448 CPU minutes
+divided by 2.15 come to about 210 CPU minutes there, or about 105 minutes on 2 cores, most of the
+increase from the three supply runs of supply_step_late_edge; that is an estimate, not a run. The
+landing CI of 018e95e, the same circuit, passed in 56 minutes. An analog clock held while the FSM
+idles was tried and is not in the macro (design notes, Simulation).
 
 | configuration and bench | runs | stopped | MOS devices | clock cycles | time points a cycle | seconds a run | minutes in all |
 |---|---|---|---|---|---|---|---|
-| ratrim angle | 4 | 0 | 328 | 194 to 642 | 451 to 460 | 412 to 1,384 | 44.2 |
-| ratrim angle_review | 2 | 0 | 328 | 130 | 456 | 305 to 310 | 10.2 |
-| ratrim comparator | 3 | 0 | 114 | - | - | 42 to 52 | 2.3 |
-| ratrim comparator_decision | 3 | 0 | 80 | - | - | 65 to 68 | 3.3 |
-| ratrim radix | 15 | 0 | 152 | 41 | 397 to 402 | 33 to 37 | 8.7 |
-| ratrim residual | 9 | 0 | 328 | 202 | 446 to 456 | 400 to 442 | 63.2 |
-| ratrim stability | 3 | 0 | 65 | - | - | 0.3 to 0.4 | 0.0 |
-| ratrim supply | 3 | 0 | 328 | 271 | 455 to 463 | 628 to 653 | 31.9 |
-| ratrim_accumulator accumulator | 15 | 0 | 218 | 22 | 410 to 419 | 28 to 30 | 7.2 |
-| ratrim_staircase staircase | 15 | 0 | 208 | 15 | 442 to 446 | 19 to 22 | 5.0 |
-| all runs | | | | | | | 176.1 |
+| ratrim angle | 4 | 0 | 328 | 194 to 642 | 450 to 459 | 901 to 3,171 | 99.2 |
+| ratrim angle_review | 2 | 0 | 328 | 130 | 455 | 672 to 691 | 22.7 |
+| ratrim comparator | 3 | 0 | 114 | - | - | 90 to 108 | 4.8 |
+| ratrim comparator_decision | 3 | 0 | 80 | - | - | 127 to 144 | 6.8 |
+| ratrim radix | 15 | 0 | 152 | 41 | 397 to 401 | 58 to 72 | 15.6 |
+| ratrim residual | 9 | 0 | 328 | 202 | 446 to 456 | 890 to 929 | 137.5 |
+| ratrim stability | 3 | 0 | 65 | - | - | 0.5 to 0.7 | 0.0 |
+| ratrim supply | 6 | 0 | 328 | 271 | 454 to 463 | 1,294 to 1,502 | 141.6 |
+| ratrim_accumulator accumulator | 15 | 0 | 188 | 22 | 444 to 453 | 49 to 56 | 13.0 |
+| ratrim_staircase staircase | 15 | 0 | 171 | 15 | 441 to 446 | 32 to 40 | 9.0 |
+| all runs | | | | | | | 450.2 |
 
 ## Use
 
