@@ -28,7 +28,8 @@ ccd clkd 0 50f
 vclk clks 0 pwl(0 0 1u 0 1.002u {vdig} 3.5u {vdig} 3.502u 0 6u 0 6.002u {vdig} 8.5u {vdig} 8.502u 0
 + 11u 0 11.002u {vdig} 13.5u {vdig} 13.502u 0)
 rclk clks clk 2k
-.nodeset v(xcg.clkh)=0 v(xcg.clkhb)={vdd} v(p1)=0 v(p2)={vdd} v(p1b)={vdd} v(p2b)=0
+* A guess at 3.3 V serves every supply corner: ngspice 45 rejects a .nodeset value taken from {vdd}.
+.nodeset v(xcg.clkh)=0 v(xcg.clkhb)=3.3 v(p1)=0 v(p2)=3.3 v(p1b)=3.3 v(p2b)=0
 
 * DRIVERS ON TIME
 XD1 en1 p1 p1b sw swb vddq 0 swdrv
