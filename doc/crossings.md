@@ -24,8 +24,10 @@ signoff sim tests/crossings/crossings.toml BENCH --corner CROSSING --samples 0
 
 Every figure below is from the schematic, without mismatch, from `make crossings` on the circuit of
 018e95e (2 um PMOS cascodes). The swdrv deck stopped there with '.nodeset syntax error' under
-ngspice 45, because its guess takes its levels from {vdd} as the clockgen deck's once did, so its
-figures are from d8603bc; the switch driver and the clock generator have not changed since. The
+ngspice 45, because its guess took its levels from {vdd} as the clockgen deck's once did, so its
+figures are from d8603bc; the switch driver and the clock generator have not changed since. With
+the guess written as 3.3 V (31b7f06) a run at B read 2.55 ns, 1.36 ns and 5.82 ns (signoff sim,
+schematic); A and C were not rerun. The
 last column holds the same bench at tt, slow and fast: stability, comparator,
 comparator_decision and bias from signoff sim runs of 0a1268f, swdrv and clockgen from the
 earlier runs of this page. The whole-circuit benches (angle, residual, supply) were not run at the crossings.

@@ -480,6 +480,9 @@ schematic simulations at the typical corner unless a note says otherwise.
   no defined state with VDDD near 0.7 V, so that stop may come back with another netlist.
 - The clockgen bench's .nodeset took its levels from {vdd}, and ngspice 45 stopped with '.nodeset
   syntax error' on the line with the value substituted, so the bench did not run. The guess is now
-  written as 3.3 V, which serves every supply corner as a starting point.
+  written as 3.3 V, which serves every supply corner as a starting point. The swdrv bench had the
+  same guess and stopped the same way in make crossings on 018e95e; it is written as 3.3 V too
+  (31b7f06), and at crossing B it reads 2.55, 1.36 and 5.82 ns for delay, late margin and line
+  budget (signoff sim, schematic), against 2.55, 1.35 and 5.81 ns from d8603bc.
 - The KLU line above (`.options klu` in the whole-circuit decks) was measured at tt only. At fast it
   cost 2.3 times the CPU of the default solver (Simulation, above), so it is gone.
