@@ -18,7 +18,8 @@
 * range (down from 3.3 and 3.6 V, up from 3.0 V), so that VDDA stays inside it.
 .param ripple_size=0.1 ripple_inward=0 edge_lead_ns=18
 .param ripple_amp={ternary_fcn(ripple_inward > 0.5 && vdd > 3.15, -ripple_size, ripple_size)}
-* Each rising edge of the square wave ends edge_lead_ns, from 0 to 1000, before a falling clk edge.
+* A rising edge of the square wave ends edge_lead_ns, from 0 to 1000, before each falling clk edge
+* (and, at five square periods a clock period, a falling edge as long before each rising clk edge).
 .param square_delay={(1000 - edge_lead_ns)*1e-9}
 .include macro.inc
 Vtheta theta 0 {theta_deg}

@@ -77,8 +77,9 @@ def main():
     square_text = (
         header
         + "\n* SQUARE WAVE ON VDDA\n"
-        + "* Delayed by square_delay, which the deck sets, each rising edge ends 1 us less square_delay\n"
-        + "* before a falling clk edge of the source, which ends p1.\n"
+        + "* Delayed by square_delay, which the deck sets, a rising edge ends 1 us less square_delay\n"
+        + "* before each falling clk edge of the source, which ends p1; the others end whole periods\n"
+        + "* before one.\n"
         + f".param square_from={{{SQUARE_FROM_US}e-6 + square_delay}}"
         + f" square_to={{{SQUARE_TO_US}e-6 + square_delay}}\n"
         + pwl("Vsquare", "square 0", square())

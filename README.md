@@ -60,7 +60,7 @@ come from the clean-clone CI run of that commit (Simulation cost).
 | residual offset after trim, worst of both inputs, three mismatch samples (b) | at most 15 nA | 4.4 to 8.4 nA (tt), 2.6 to 3.4 nA (slow), 9.1 to 10.7 nA (fast) | residual, 59dcbe7 | extracted blocks |
 | sensor pin voltages during the residual reads | | 1.46 to 1.49 V (channel 1), 1.27 to 1.35 V (channel 2) | residual, all corners, 59dcbe7 | extracted blocks |
 | residual offset shift under 100 mV steps on VDDA during the trim of channel 1 (c) | at most 6 nA | 0.0008 nA (tt), 3.95 nA (slow), 0.011 nA (fast) | supply, 59dcbe7 | extracted blocks |
-| the same with the steps toward the middle of the supply range, each edge ending 2 ns before a falling clk edge, offsets +0.5 and -0.3 uA (project row supply_step_late_edge) | at most 6 nA | 0.0076 nA (tt), 0.0022 nA (slow), 0.0077 nA (fast) | supply, 59dcbe7 | extracted blocks |
+| the same with the steps toward the middle of the supply range, a step ending 2 ns before each falling clk edge, offsets +0.5 and -0.3 uA (project row supply_step_late_edge) | at most 6 nA | 0.0076 nA (tt), 0.0022 nA (slow), 0.0077 nA (fast) | supply, 59dcbe7 | extracted blocks |
 | worst phase margin of the sampling and precharge loops | at least 60 deg | 87.1 deg (tt), 87.0 deg (slow), 88.7 deg (fast) | stability, 59dcbe7 | schematic |
 | comparator offset with A's I/O capacitance on x | 2 nA budget | -0.09 nA (tt), 0.21 nA (slow), -0.19 nA (fast) | comparator, 59dcbe7 | schematic |
 | comparator read of S parked at 1.8 uA of pin current | at most 2 nA | 1.69 nA (tt), 0.61 nA (slow), 1.05 nA (fast) | comparator, 59dcbe7 | schematic |
@@ -71,9 +71,10 @@ come from the clean-clone CI run of that commit (Simulation cost).
 (a) The FSM runs in Icarus through d_cosim, so its own switching current is not in the figure.
 (b) The trim starts from discharged gates, and the read follows a full-scale conversion and a
 zero-field one.
-(c) Upward steps at 1 MHz with 2 ns edges over channel 1 of the trim, each rising edge ending 18 ns
-before a falling clk edge, where p1 ends; the fused codes are then replayed in a conversion without
-steps. Steps during a conversion, rather than during the trim, are not covered by this row.
+(c) Steps of 100 mV at 1 MHz with 2 ns edges over channel 1 of the trim, timed so that a step up
+ends 18 ns before each falling clk edge, where p1 ends (and a step down 18 ns before each rising
+one); the fused codes are then replayed in a conversion without steps. Steps during a conversion,
+rather than during the trim, are not covered by this row.
 
 The slow and fast runs use the slow and fast corners of the locked limits (ss, 3.0 V, -40 C, and ff,
 3.6 V, 125 C). The block benches also ran at three crossings of the ranges (doc/crossings.md), and the
@@ -92,15 +93,17 @@ own run, made by scripts/cost_table.py from the run logs that signoff leaves in 
 seconds are ngspice's elapsed time of each run.
 
 The table is from the clean-clone CI run of 59dcbe7 with an empty HOME on all 8 cores of a machine
-whose runs take 2.1 to 2.2 times as long as those of the machine of earlier tables (a residual run
-at tt: 890 to 929 s here, 400 to 442 s there, with the same device count): 1 h 11 min of wall time
-and 448 CPU minutes (user time), exit 0, with SIGNOFF OPEN for the whole circuit and SIGNOFF PASS
-for both drawn blocks. It was not run on 2 cores here, where it would take about 3.7 hours. On the
-earlier machine the 2-core CI of 6c54939 took 1 h 29 min and 176 CPU minutes. The 448 CPU minutes
-divided by 2.15 come to about 210 CPU minutes there, or about 105 minutes on 2 cores, most of the
-increase from the three supply runs of supply_step_late_edge; that is an estimate, not a run. The
-landing CI of 018e95e, the same circuit, passed in 56 minutes. An analog clock held while the FSM
-idles was tried and is not in the macro (design notes, Simulation).
+whose runs take 2.1 to 2.2 times as long as those of the earlier table's machine for the
+whole-circuit and comparator benches, and 1.8 times for the radix and drawn-block benches (a
+residual run: 890 to 929 s here, 400 to 442 s there, with the same device count): 1 h 11 min of wall
+time and 448 CPU minutes (user time), exit 0, with SIGNOFF OPEN for the whole circuit and SIGNOFF
+PASS for both drawn blocks. It was not run whole on 2 cores here, where it would take about 3.7
+hours. On the earlier machine the 2-core CI of 6c54939 took 1 h 29 min and 176 CPU minutes. This
+run's minutes, scaled bench by bench by those ratios, come to about 210 CPU minutes there, or about
+105 minutes on 2 cores, most of the increase from the three supply runs of supply_step_late_edge;
+that is an estimate, not a run. The landing CI of 018e95e, the same circuit, passed in 56 minutes.
+An analog clock held while the FSM idles was tried and is not in the macro (design notes,
+Simulation).
 
 | configuration and bench | runs | stopped | MOS devices | clock cycles | time points a cycle | seconds a run | minutes in all |
 |---|---|---|---|---|---|---|---|
