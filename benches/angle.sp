@@ -51,8 +51,8 @@ Ctheta theta 0 1n
 * fast, where its solutions jitter by tens of uV and every step takes more iterations.
 .options method=gear reltol=1e-4
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-* The trim is done at 332.5 us and each conversion takes 320 us.
-.tran 100n {(340 + 320*conversions)*1e-6} 0 50n uic
+* The trim is done at 362.5 us and each conversion takes 320 us.
+.tran 100n {(370 + 320*conversions)*1e-6} 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
@@ -63,7 +63,7 @@ run
 * done rises after the trim and after each conversion, and falls at each start. The tester raises
 * finished after the last conversion. scripts/angle_measure.py takes the figures from the lines
 * below and refuses a run that did not finish.
-let t_stop = (340 + 320*conversions)*1e-6
+let t_stop = (370 + 320*conversions)*1e-6
 let stop_us = t_stop*1e6
 print stop_us
 let t_last = t_stop - 1u

@@ -25,7 +25,7 @@ Vsquare square 0 0
 * fast, where its solutions jitter by tens of uV and every step takes more iterations.
 .options method=gear reltol=1e-4
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-.tran 100n 1020u 0 50n uic
+.tran 100n 1050u 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.

@@ -37,7 +37,7 @@ Vtheta theta 0 {theta_deg}
 * fast, where its solutions jitter by tens of uV and every step takes more iterations.
 .options method=gear reltol=1e-4
 * Steps of at most 50 ns: a longer step across a comparator decision stopped a run at the slow corner.
-.tran 100n 1365u 0 50n uic
+.tran 100n 1425u 0 50n uic
 .control
 set num_threads=1
 * ngspice would drop trtol to 1 for the XSPICE devices; the default of 7 is kept.
@@ -45,13 +45,15 @@ set xtrtol=7
 run
 
 * READS ON ATB AFTER EACH REPLAY
-* The second trim starts as the first reads end, and the run ends as the second reads end.
+* The second trim starts as the first reads end, and its steps start after its six priming cycles.
+* The run ends as the second reads end.
 meas tran t_ripple when v(ripple_o)=0.6 rise=1
 meas tran t_end when v(finished_o)=0.6 rise=1
-let t1_from = t_ripple - 26.5u
-let t1_to = t_ripple - 25.5u
-let t2_from = t_ripple - 6.5u
-let t2_to = t_ripple - 5.5u
+let t_second_trim = t_ripple - 30u
+let t1_from = t_second_trim - 26.5u
+let t1_to = t_second_trim - 25.5u
+let t2_from = t_second_trim - 6.5u
+let t2_to = t_second_trim - 5.5u
 meas tran clean_s1 avg i(vatb) from=t1_from to=t1_to
 meas tran clean_s2 avg i(vatb) from=t2_from to=t2_to
 let t1_from = t_end - 26.5u

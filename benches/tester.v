@@ -15,6 +15,7 @@ module tester (
   localparam integer RESET_CYCLES  = 3;
   localparam integer SETTLE_CYCLES = 2;   // field on or off before start
   localparam integer TEST_CYCLES   = 4;
+  localparam integer PRIME_CYCLES   = 6;   // priming at the start of a trim
   localparam integer CHANNEL_CYCLES = 21;  // conversion of channel 1 in a trim
 
   wire       clk         = tester_in[13];
@@ -62,6 +63,7 @@ module tester (
       if (with_ripple) fork
         run(1'b1);
         begin
+          repeat (PRIME_CYCLES) @(negedge clk);
           ripple = 1'b1;
           repeat (CHANNEL_CYCLES) @(negedge clk);
           ripple = 1'b0;
@@ -120,8 +122,8 @@ module tester (
 
 `ifdef TESTER_SUPPLY
     // CLEAN TRIM, THEN A TRIM WITH VDDA STEPS DURING CHANNEL 1, EACH REPLAYED
-    // ripple is raised with start and held for the 21 cycles of channel 1,
-    // which end before the falling clk edge that closes the window.
+    // ripple is raised after the priming cycles and held for the 21 cycles of
+    // channel 1, which end before the falling clk edge that closes the window.
     trim(1'b0);
     convert(1'b0);
     read_bus();

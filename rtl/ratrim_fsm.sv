@@ -73,13 +73,15 @@ module ratrim_fsm (
     logic           sbpark;
   } lines_t;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
+    PRIME,
     CHANNEL,
     SHIFT,
     RATIO
   } stage_t;
 
+  localparam logic [4:0] LAST_PRIME_CYCLE   = 5'd5;
   localparam logic [4:0] LAST_TRIM_CYCLE    = 5'd20;
   localparam logic [4:0] LAST_REPLAY_CYCLE  = 5'd22;
   localparam logic [4:0] LAST_SHIFT_CYCLE   = 5'd17;
@@ -153,12 +155,20 @@ module ratrim_fsm (
         cycle_d = '0;
         if (start) begin
           stage_d         = CHANNEL;
+          if (mode) stage_d = PRIME;
           channel_d       = 1'b0;
           trim_run_d      = mode;
           code1_d         = mode ? '0 : trim1;
           code2_d         = mode ? '0 : trim2;
           sign_mismatch_d = 1'b0;
           done_d          = 1'b0;
+        end
+      end
+
+      PRIME: begin
+        if (cycle_q == LAST_PRIME_CYCLE) begin
+          stage_d = CHANNEL;
+          cycle_d = '0;
         end
       end
 
@@ -245,12 +255,37 @@ module ratrim_fsm (
         end
       end
 
+      // Trim priming. Every storage gate starts discharged after power-up, and the
+      // first samples from 0 V kick the bias lines. Both S copiers sample their pins
+      // and every other copier samples once here, so the trim's own samples start
+      // from held gates and settled bias, as in every later conversion.
+      PRIME: begin
+        lines_d.channel1.pin = 1'b1;
+        lines_d.channel2.pin = 1'b1;
+        case (cycle_d)
+          5'd0: begin
+            lines_d.loadref       = 1'b1;
+            lines_d.channel1.gfs  = 1'b1;
+            lines_d.channel1.gsb1 = 1'b1;
+          end
+          5'd1: begin
+            lines_d.split = 1'b1;
+            lines_d.bload = 1'b1;
+          end
+          5'd2: begin
+            lines_d.step          = 1'b1;
+            lines_d.channel2.gfs  = 1'b1;
+            lines_d.channel2.gsb1 = 1'b1;
+          end
+          default: ;
+        endcase
+      end
+
       CHANNEL: begin
         if (cycle_d <= 5'd2) copier_lines.pin = 1'b1;
 
-        // Copier warm-up. Storage gates start discharged and a first sample
-        // from 0 V does not settle in one p1, so every copier samples once here
-        // (G and B on the idle sbus) and trim and replay start from settled gates.
+        // Copier warm-up. Every copier samples once here (G and B on the idle
+        // sbus), so trim and replay start from the same held gates.
         if (cycle_d == 5'd0) begin
           lines_d.loadref   = 1'b1;
           copier_lines.gfs  = 1'b1;

@@ -8,12 +8,12 @@ EDGE_US = 0.002
 POWERUP_END_US = 10.0
 POWERUP_STEP_US = 0.05
 SQUARE_PERIOD_US = 1.0
-# The supply bench steps VDDA during channel 1 of its second trim, from 692.5 to 797.5 us. Edges
-# outside that window would only cost time points, so the wave as written runs from 684.498 to
-# 804.498 us, with each rising edge ending on a falling clk edge of the source, or a whole
+# The supply bench steps VDDA during channel 1 of its second trim, from 752.5 to 857.5 us. Edges
+# outside that window would only cost time points, so the wave as written runs from 744.498 to
+# 864.498 us, with each rising edge ending on a falling clk edge of the source, or a whole
 # square period before one. The deck delays it by square_delay.
-SQUARE_FROM_US = 684.498
-SQUARE_TO_US = 804.498
+SQUARE_FROM_US = 744.498
+SQUARE_TO_US = 864.498
 
 
 def pwl(name, nodes, points):

@@ -165,7 +165,7 @@ module tb_ratrim_fsm;
   // SBUS PARK
   // Checked in every cycle, reset included, and every wrong cycle counts as a
   // failure. Right cycles are tallied by stage and sbpark value.
-  integer park_tally [8];   // index {stage, sbpark}
+  integer park_tally [10];  // index {stage, sbpark}
 
   task automatic check_park;
     logic expected;
@@ -206,10 +206,12 @@ module tb_ratrim_fsm;
     end
   end
 
-  // CHANNEL WARM-UP
+  // TRIM PRIMING AND CHANNEL WARM-UP
   // The bench counts every run's cycles itself and checks the whole line set
-  // in c0..c2 of each channel sequence, trim and conversion alike.
-  localparam integer TRIM_RUN_CYCLES       = 60;
+  // in the priming cycles of a trim and in c0..c2 of each channel sequence,
+  // trim and conversion alike.
+  localparam integer PRIME_CYCLES          = 6;
+  localparam integer TRIM_RUN_CYCLES       = 66;
   localparam integer CONVERSION_RUN_CYCLES = 61;
   localparam integer TRIM_CHANNEL_CYCLES   = 21;
   localparam integer REPLAY_CHANNEL_CYCLES = 23;
@@ -218,6 +220,7 @@ module tb_ratrim_fsm;
   logic   run_is_trim;
   integer runs_started [2];   // index mode
   integer warmup_tally [4];   // index {mode, channel}
+  integer prime_tally = 0;
 
   always @(posedge clkd) begin
     if (rst_n !== 1'b1) begin
@@ -244,18 +247,48 @@ module tb_ratrim_fsm;
     return channel ? {shared, 7'd0, copier, park} : {shared, copier, 7'd0, park};
   endfunction
 
+  // Both pins sampled throughout, G1 and B in p0, the staircase split in p1,
+  // A and G2 in p2, then pin samples alone.
+  function automatic logic [25:0] prime_lines(input integer cycle);
+    logic [10:0] shared;
+    logic [6:0]  copier1, copier2;
+    logic        park;
+    copier1 = 7'b100_0000;
+    copier2 = 7'b100_0000;
+    case (cycle)
+      0: begin shared = 11'b001_0000_0000; copier1 = 7'b101_0010; park = 1'b0; end
+      1: begin shared = 11'b100_0001_0000; park = 1'b0; end
+      2: begin shared = 11'b010_0000_0000; copier2 = 7'b101_0010; park = 1'b0; end
+      default: begin shared = '0; park = 1'b1; end
+    endcase
+    return {shared, copier1, copier2, park};
+  endfunction
+
   // Runs before the model's p1, so in c2 it sees G and B as c0 and c1 left them.
   task automatic check_warmup;
-    integer      length, cycle;
+    integer      length, cycle, channel_cycle;
     logic        channel;
     logic [25:0] expected;
     real         g_held;
 
     if (run_cycle < 0) return;
-    length = run_is_trim ? TRIM_CHANNEL_CYCLES : REPLAY_CHANNEL_CYCLES;
-    if (run_cycle >= 2 * length) return;
-    channel = (run_cycle >= length);
-    cycle   = run_cycle % length;
+    if (run_is_trim && run_cycle < PRIME_CYCLES) begin
+      expected = prime_lines(run_cycle);
+      if (outputs[34:9] !== expected) begin
+        failed++;
+        $display("FAIL at %t: trim priming p%0d lines %b, expected %b", $realtime, run_cycle,
+                 outputs[34:9], expected);
+      end else begin
+        prime_tally++;
+      end
+      return;
+    end
+
+    length        = run_is_trim ? TRIM_CHANNEL_CYCLES : REPLAY_CHANNEL_CYCLES;
+    channel_cycle = run_is_trim ? run_cycle - PRIME_CYCLES : run_cycle;
+    if (channel_cycle >= 2 * length) return;
+    channel = (channel_cycle >= length);
+    cycle   = channel_cycle % length;
     if (cycle > 2) return;
 
     expected = warmup_lines(cycle, channel);
@@ -342,7 +375,7 @@ module tb_ratrim_fsm;
     fused2    = shifted[8:0];
     expected1 = ideal_trim(offset1);
     expected2 = ideal_trim(offset2);
-    check(cycles == 60, $sformatf("%s trim took %0d cycles", label, cycles));
+    check(cycles == TRIM_RUN_CYCLES, $sformatf("%s trim took %0d cycles", label, cycles));
     check(fused1 == expected1, $sformatf("%s trim1 %b, expected %b", label, fused1, expected1));
     check(fused2 == expected2, $sformatf("%s trim2 %b, expected %b", label, fused2, expected2));
     $display("%s: radix %.3f offsets %+.3f %+.3f uA, trim1 %b_%b trim2 %b_%b, residual %+.2f %+.2f nA",
@@ -462,17 +495,21 @@ module tb_ratrim_fsm;
     check(model_errors == 0, $sformatf("%0d illegal line combinations", model_errors));
     check(off_edge_changes == 0, $sformatf("%0d output changes away from clkd", off_edge_changes));
     check(park_tally[0] > 0 && park_tally[1] > 0, "sbpark both ways in idle");
-    check(park_tally[2] > 0 && park_tally[3] > 0, "sbpark both ways in the channel sequence");
-    check(park_tally[5] > 0, "sbpark during the shift-out");
-    check(park_tally[6] > 0 && park_tally[7] > 0, "sbpark both ways in the ratio conversion");
-    $display("sbpark cycles, off and on: idle %0d %0d, channel %0d %0d, shift %0d %0d, ratio %0d %0d",
-             park_tally[0], park_tally[1], park_tally[2], park_tally[3],
-             park_tally[4], park_tally[5], park_tally[6], park_tally[7]);
+    check(park_tally[2] > 0 && park_tally[3] > 0, "sbpark both ways in the trim priming");
+    check(park_tally[4] > 0 && park_tally[5] > 0, "sbpark both ways in the channel sequence");
+    check(park_tally[7] > 0, "sbpark during the shift-out");
+    check(park_tally[8] > 0 && park_tally[9] > 0, "sbpark both ways in the ratio conversion");
+    $display("sbpark cycles, off and on: idle %0d %0d, priming %0d %0d, channel %0d %0d, shift %0d %0d, ratio %0d %0d",
+             park_tally[0], park_tally[1], park_tally[2], park_tally[3], park_tally[4],
+             park_tally[5], park_tally[6], park_tally[7], park_tally[8], park_tally[9]);
     for (int m = 0; m < 2; m++)
       check(runs_started[m] > 0 && warmup_tally[2 * m] == 3 * runs_started[m] &&
             warmup_tally[2 * m + 1] == 3 * runs_started[m],
             $sformatf("%s warm-up right in %0d and %0d cycles of %0d runs", m ? "trim" : "conversion",
                       warmup_tally[2 * m], warmup_tally[2 * m + 1], runs_started[m]));
+    check(prime_tally == PRIME_CYCLES * runs_started[1],
+          $sformatf("trim priming right in %0d cycles of %0d runs", prime_tally, runs_started[1]));
+    $display("trim priming cycles right: %0d of %0d runs", prime_tally, runs_started[1]);
     $display("warm-up cycles right, channel 1 and 2: trim %0d %0d of %0d runs, conversion %0d %0d of %0d runs",
              warmup_tally[2], warmup_tally[3], runs_started[1],
              warmup_tally[0], warmup_tally[1], runs_started[0]);
