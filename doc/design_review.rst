@@ -239,3 +239,9 @@ covering run does not exist yet or its row is not met, the item is listed in sig
      - misleads a user
      - Both state their conditions.
      - README, signoff/pending
+   * - D3
+     - 125 C, 3.0 V, -0.6 uA on input 1. S's trim sample from discharged gates was unsettled, and
+       at ss the weights barely covered it.
+     - blocks residual offset
+     - Six priming cycles open the trim. The range is listed.
+     - residual_offset_hot_low_supply

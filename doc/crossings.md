@@ -67,6 +67,10 @@ earlier runs of this page. The whole-circuit benches (angle, residual, supply) w
   within 2 nA at every corner and crossing, with small margins at A (1.75 nA) and C (1.64 nA).
 - **Radix at C.** b reads 1.0026, inside 0.3% with little room, and the transfer offset is 5.6 nA,
   which trim and replay cancel.
+- **Radix at ss, 125 C and 3.0 V with wcs passives.** This pairing is not one of the three
+  crossings. The radix bench there reads b of 1.0055, outside the 0.3% of the accumulator_gain row,
+  and a transfer offset of 7.9 to 8.0 nA (signoff sim with two mismatch samples on the circuit of
+  06bcd53, extracted blocks). It is listed in signoff/pending.
 
 The stability bench's operating point, which did not converge at B with the 12 um cascodes, now
 converges there. The switch drivers and the clock generator worked at all three crossings in the

@@ -180,6 +180,43 @@ schematic simulations at the typical corner unless a note says otherwise.
   line sbpark now joins the idle bus to x in p1, where the comparator's precharge loop holds it at the
   trip point.
 
+## Trim at 125 C and 3.0 V
+
+- With -0.6 uA of offset on input 1 at 125 C and 3.0 V, the residual of input 1 came close to the 15
+  nA limit. The row residual_offset_hot_low_supply read 12.89 nA at tt and 14.76 nA at slow (signoff
+  sim of the residual bench, 42ce84f, mismatch seed 1, extracted blocks), so it was met at slow by
+  0.24 nA. A whole-circuit run outside the project's benches, with the FSM lines driven through
+  sg13g2 buffers, read 15.7 and 19.9 nA, and its node probes showed the cause. The trim started from
+  discharged gates, so S's pin sample in channel cycles 0 to 2 slewed up from 0 V while the first
+  samples of every other copier pulled vbp and vbnc away. S stored a gate about 1 mV above the one
+  that every later conversion stores, which is 7 to 8 nA at a memory gm of about 7 uS. The trim code
+  corrected the unsettled sample, and the difference stayed in the residual.
+- A trim now opens with six priming cycles. Both S copiers sample their pins in all six, and G1, C1,
+  the staircase split, B, A and G2 take one sample each in the first three. The residual deck of
+  4d8ef1d with node saves added (tt, 125 C, 3.0 V, offsets -0.6 and +0.6 uA, mismatch seed 1,
+  extracted blocks) showed S1 holding 1.34199 V after the trim's last pin sample and after the
+  zero-field conversion's alike, and input 1 read 6.59 nA at tt and 8.98 nA at slow, against 12.89
+  and 14.76 nA without priming.
+- With the sample settled, the run outside the project's benches took channel 1's code to full scale
+  at ss, 125 C and 3.0 V and left 14.98 nA. There the eight weights must cover 0.6 uA of offset, the
+  60 nA that the pin returns through the sensor's 5 MOhm from 1.40 V, and the errors of the copiers
+  and the transfers, and the radix bench at that pairing reads a transfer offset of about 8 nA (see
+  Corner crossings). In the project's bench on mismatch seed 1, channel 1's code at slow stops short
+  of full scale (1_11110111). We tried a staircase reference of 3/4 of the vbp diode instead of
+  0.713 (XMP6 6.48 um), which raises every weight by 5.2%. With it on the files of 4d8ef1d the
+  residual row at 125 C and 3.0 V read 9.52 nA at tt and 9.48 nA at slow, but in its whole sign-off
+  run six runs stopped with 'Timestep too small' in the supply ramp, between 1.0 and 1.9 us (three
+  runs of the angle deck, one residual, one radix and one comparator_decision run, the last with
+  trouble at node iref). At 1.03 us in the fast residual run the clock generator's level shifter
+  flipped with VDDD at 0.45 V, the stop of design review B1. The reference stays at 0.713, and the
+  range at that pairing is listed in signoff/pending until the level shifter has a defined power-up
+  state.
+- In the whole sign-off run of 4d8ef1d (make signoff, extracted blocks) the row at 125 C and 3.0 V
+  reads 6.59 nA at tt and 8.98 nA at slow, both on input 1, and the residual row reads 4.4 to 8.4,
+  2.6 to 3.4 and 9.1 to 10.7 nA at tt, slow and fast, as before. The stepped trim of
+  supply_step_late_edge at tt now lands one last weight away from the clean trim (0_10011100 against
+  0_10011101), so that row reads 4.42 nA there, against 0.0076 nA before.
+
 ## Layout
 
 - Magic extracts one device per finger, so the drawn staircase and accumulator came to 148 and 95
