@@ -247,8 +247,8 @@ module tb_ratrim_fsm;
     return channel ? {shared, 7'd0, copier, park} : {shared, copier, 7'd0, park};
   endfunction
 
-  // Both pins sampled throughout, G1 and B in p0, the staircase split in p1,
-  // A and G2 in p2, then pin samples alone.
+  // Both pins sampled throughout, C1 and G1 in p0, the staircase split and B
+  // in p1, C1, A and G2 in p2, then pin samples alone.
   function automatic logic [25:0] prime_lines(input integer cycle);
     logic [10:0] shared;
     logic [6:0]  copier1, copier2;
